@@ -1,0 +1,111 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and a second review of the plan followed as a list of cases. This table keeps every finding with the fix that the project took and the test, run or pending row that covers it. A row whose part is not built yet names its pending row in signoff/pending and the issue that will build it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 3.3 V shifter was sized with core and periphery moving together, but a 1.08 V core with a 3.6 V periphery is legal, and there the pull-downs lose.
+     - high
+     - Size plest_lsup33_1 at ss with VDDL 1.08 V and VDD 3.6 V, at 125 C and -40 C; every delay, clamp and stress row also runs with the periphery at -10% and +10% and at -40 C.
+     - Not built yet: pending row ``plan:cell:plest_lsup33_1`` (high library issue).
+   * - R2
+     - The sg13_hv length rule was keyed on drain-source voltage, so plest_lsdn12_1's input devices, whose gates see 3.3 V, could use the minimum length.
+     - medium
+     - The length follows the largest voltage from the gate to source, drain or bulk.
+     - plest_lsdn12_1: ``tests/lengths.test`` checks every sg13_hv device of every CDL that touches a net above the core supply, with a case 10 nm short of each limit. The high cells: pending row ``plan:cell:plest_lsup33_1``.
+   * - R3
+     - sg13_hv gates see more than 3.3 V at a 3.6 V periphery, and the high cells were not in the stress bench.
+     - medium
+     - The stress bench runs on every cell with sg13_hv devices with a 3.3 V limit on gate pairs; the +10% periphery case stays pending until a rating above 3.3 V is cited.
+     - Spec rows ``lsdn12_stress_*`` in signoff/plest_core.toml, pending as ``plest_core:spec:lsdn12_stress_*`` until the stress bench lands (ladder issue).
+   * - R4
+     - A late or missing VBIAS puts the clean ladder in the bias fault's state on every power-up where VDD24 leads.
+     - high
+     - The ladder's row-end cell clamps VBIAS, and the stress bench adds power-up ramps.
+     - Not built yet: pending rows ``plan:library:plest_ladder`` and ``plan:bench:stress`` (ladder issue).
+   * - R5
+     - The bias fault would crash the stress run instead of failing it.
+     - medium
+     - A ``command`` stress bench that reads every device from the extracted netlist; the fault moves the internal bias net only.
+     - Not built yet: pending rows ``plan:fault:bias_to_vss`` and ``plan:bench:stress`` (ladder issue).
+   * - R6
+     - The 1.32 V target has no margin at +10% supply.
+     - medium
+     - The target is judged at nominal supplies, the 1.65 V limit at nominal and +10%.
+     - The plest_lsdn12_1 rows ``lsdn12_stress_lv_target`` (nominal only) and ``lsdn12_stress_lv_limit`` (nominal and +10%), pending until the stress bench lands; the ladder's rows come with it (ladder issue).
+   * - R7
+     - The ladder's output cascodes see over 2 V on every edge when both halves switch together.
+     - high
+     - The output stage is driven break-before-make with holders on the inner nodes.
+     - Not built yet: pending row ``plan:cell:plest_lsup24_1`` (ladder issue).
+   * - R8
+     - The CI budget did not close on 2 cores.
+     - high
+     - A 5 by 5 grid on every machine, installs and tests budgeted, a reserve on 2 cores, every step measured on all cores and on two.
+     - The characteriser's grid in char/; the measured steps in doc/ci_budget.md.
+   * - R9
+     - One signoff configuration would abut high cells beside core cells.
+     - high
+     - One configuration and one set of Liberty files per row kind; the core configuration abuts three kit cells.
+     - signoff/plest_core.toml holds only core cells and names sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1 in ``library.abuts``; its abutment check passes in ``make check``.
+   * - R10
+     - Core-cell pSD and ThickGateOx margins fail at abutment with kit cells and with another copy.
+     - high
+     - A full-width pSD band drawn with a mask hint, or pMOS diffusion 0.56 um from a side edge; ThickGateOx continuous across the edge or 0.43 um inside it.
+     - template/plest_template.tcl holds the margins; the abutment check of signoff/plest_core.toml lays every pair and flip of core cells, also against the three kit cells.
+   * - R11
+     - High-row ThickGateOx crosses the shared VSS rail into core rows.
+     - high
+     - A thin substrate tie under VSS in high cells; ThickGateOx starts 0.43 um above the VSS edge.
+     - template/plest_template.tcl holds the number; the high cells are not built yet (pending row ``plan:library:plest_high``, high library issue).
+   * - R12
+     - pdngen followpins short VDDH and VDD24 to VDD.
+     - high
+     - The flow draws the high and ladder rails itself and uses pdngen for the core rails only.
+     - Not built yet: pending rows ``plest_core:routed`` and ``plan:block:counter_io`` (routed block issue).
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each is entered here with what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - S1
+     - With the core switched off, A of plest_lsup24_1 floats near ground, the complementary branch's pass device has no driver to sink its current, and Y may sit between the rails while the ladder draws current. No 2.4 V isolation cell or enable shifter is planned, and the clamp bench covers only 3.3 V cells.
+     - Not built yet. The ladder library needs a 2.4 V enable shifter or isolation cell whose enable comes from an always-on supply, placed on the block's 2.4 V outputs and run in the clamp bench.
+     - Pending row ``plan:review:ladder_safe_state``.
+   * - S2
+     - For Y to start falling, the ladder's nMOS output cascode must conduct with its gate on VBIAS, which puts about 1.6 V across it, above the 1.32 V target. Break-before-make protects only the cascode that turns off.
+     - Not built yet. The ladder's output legs must share the drop between two devices (for example a third series device whose gate follows the output), shown on the schematic before layout.
+     - Pending row ``plan:review:ladder_cascode_drop``.
+   * - S3
+     - Stress is run only at 10 fF, but Liberty offers plest_lsup24_1 up to 300 fF, where the inner node reaches VSS long before Y moves and the cascode sees over 2 V.
+     - Not built yet. The stress bench must run at the four corners of the Liberty grid (1 fF and 300 fF, each at 18.6 ps and 2.5 ns).
+     - Pending row ``plan:review:ladder_stress_grid``.
+   * - S4
+     - Minimum-length sg13_hv pull-downs are allowed where their drain reaches 3.3 V, so an off pull-down has 3.3 V gate-drain and conducts with 3.3 V across a short channel.
+     - Handled for plest_lsdn12_1, not built yet for the high cells. The length rule counts every terminal pair, drain-source included, and the stress bench must check each sg13_hv device's length against its drain-source voltage.
+     - ``tests/lengths.test`` applies the rule to every terminal; pending row ``plan:review:hv_length_drain`` for plest_lsup33_1 and the stress bench.
+   * - S5
+     - The slow Liberty file of the high library is characterised at 3.0 V and 125 C, but the 3.3 V shifter is slowest at 3.6 V with a 1.08 V core, possibly at -40 C, so setup timing closed on it can be optimistic.
+     - Not built yet. The high library needs a slow corner at VDDL 1.08 V and VDD 3.60 V, at the slower of -40 C and 125 C, for setup timing.
+     - Pending row ``plan:review:high_slow_corner``.

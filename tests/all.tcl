@@ -1,0 +1,86 @@
+# Project test runner
+
+set testDir [file dirname [file normalize [info script]]]
+set tclsh [info nameofexecutable]
+
+# Read the listed misses
+set misses [dict create]
+set missFile [file join $testDir misses]
+if {[file exists $missFile]} {
+    set channel [open $missFile]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            puts "misses: unparsed line: $line"
+            exit 1
+        }
+        dict set misses $name $reason
+    }
+    close $channel
+}
+
+set passed 0
+set failed 0
+set listed 0
+set seen [dict create]
+set broken {}
+
+# Run each test file in its own process
+foreach file [lsort [glob -directory $testDir *.test]] {
+    set name [file tail $file]
+    puts "running $name"
+    catch {exec $tclsh $file 2>@1} output
+    set summary [regexp -all -inline -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
+    if {[llength $summary] != 5} {
+        puts $output
+        puts "$name: no tcltest summary"
+        lappend broken $name
+        continue
+    }
+    lassign $summary -> total filePassed skipped fileFailed
+    if {$skipped > 0} {
+        puts $output
+        puts "$name: $skipped skipped, which is not allowed"
+        lappend broken $name
+    }
+    incr passed $filePassed
+    set failedNames {}
+    foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
+        lappend failedNames $test
+    }
+    if {[llength $failedNames] != $fileFailed} {
+        puts $output
+        puts "$name: $fileFailed failed but [llength $failedNames] failure reports"
+        lappend broken $name
+    }
+    foreach test $failedNames {
+        if {[dict exists $misses $test]} {
+            incr listed
+            dict set seen $test 1
+            puts "listed miss: $test ([dict get $misses $test])"
+        } else {
+            incr failed
+            puts $output
+            puts "failed: $test"
+        }
+    }
+}
+
+# Report listed misses that now pass
+dict for {test reason} $misses {
+    if {![dict exists $seen $test]} {
+        puts "listed miss no longer fails, remove it from tests/misses: $test"
+        incr failed
+    }
+}
+
+puts "tests: $passed passed, $failed failed, $listed listed misses"
+file mkdir [file join $testDir .. build]
+set channel [open [file join $testDir .. build tests.summary] w]
+puts $channel "$passed $failed $listed"
+close $channel
+if {$failed > 0 || [llength $broken] > 0} {
+    puts "broken files: $broken"
+    exit 1
+}

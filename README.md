@@ -1,0 +1,53 @@
+# PLEST
+
+PLEST is a cell library for IHP SG13G2 that lets a 1.2 V core drive a 3.3 V or 2.4 V periphery and be powered down safely. It holds level shifters, isolation cells and the tie, tap and fill cells that OpenROAD needs around them, each with layout, LEF, Liberty and Verilog.
+
+The cells sit in rows of three kinds, each with its own SITE and its own library:
+
+| Row | SITE | Supply on the VDD rail | Library |
+| --- | --- | --- | --- |
+| core | plest_site | 1.2 V core supply | lef/plest_core.lef, lib/plest_core_*.lib |
+| high | plest_hv_site | 3.3 V periphery | not built yet |
+| ladder | plest_ladder_site | 2.4 V periphery | not built yet |
+
+The core library holds these cells now:
+
+| Cell | Function | Pins |
+| --- | --- | --- |
+| plest_lsdn12_1 | Y = A, input from the 3.3 V or 2.4 V periphery, output on the 1.2 V core supply | A, Y, VDD, VSS |
+| plest_tiehi_1, plest_tielo_1 | constant 1 and 0 | Y, VDD, VSS |
+| plest_tap_1 | row-end cell that ties both wells | VDD, VSS |
+| plest_fill_1, plest_fill_2, plest_fill_4 | fillers with tie strips | VDD, VSS |
+
+Core cells share their rows with the kit's sg13g2_stdcell cells and abut them on both sides.
+
+## Setting up
+
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen, ngspice, KLayout with its Python module in `$PYTHON_EXE`, OpenSTA, Yosys, Tcl with tcllib, and the sign-off command `signoff`. The project needs `signoff`: it judges every cell against the kit's DRC and LVS, re-simulates the Liberty files and runs the project's benches.
+
+On a fresh clone, these two commands are the whole set-up:
+
+| Command | Does |
+| --- | --- |
+| `make` | builds every layout, the LEF, the extracted netlists and the Liberty and Verilog files, and copies LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
+| `make check` | builds into build/ only, runs the project's own tests, then `signoff run signoff/plest_core.toml` whole, and fails when either fails |
+
+`make check` never writes into lef/, lib/ or verilog/, so signoff compares the committed views with the ones just built.
+
+## Sign-off
+
+A library is signed off only when the last line of `signoff run` on its configuration reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each row with its reason. The list holds every part of the plan that is not built or not met yet, and no release is cut while it holds a row.
+
+## Layout of the repository
+
+| Folder | Holds |
+| --- | --- |
+| template/ | the three SITEs and the template's numbers |
+| layout/ | Magic Tcl procedures shared by the cell generators |
+| cells/NAME/ | the layout generator (NAME.tcl), the schematic (NAME.cdl) and the Verilog model (NAME.v) |
+| char/ | the characteriser and the Liberty and Verilog writers |
+| bench/ | the project's own benches |
+| lef/, lib/, verilog/ | the committed views |
+| signoff/ | the sign-off configurations and the pending list |
+| tests/ | tcltest files, their inputs (tests/cases/) and fault patches (tests/faults/) |
+| doc/ | the design review table, the CI budget and notes |
