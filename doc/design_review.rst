@@ -64,7 +64,7 @@ First review
      - Core-cell pSD and ThickGateOx margins fail at abutment with kit cells and with another copy.
      - high
      - A full-width pSD band drawn with a mask hint, or pMOS diffusion 0.56 um from a side edge; ThickGateOx continuous across the edge or 0.43 um inside it.
-     - template/plest_template.tcl holds the margins; the abutment check of signoff/plest_core.toml lays every pair and flip of core cells, also against the three kit cells.
+     - template/plest_template.tcl holds the margins. It takes 0.65 um rather than the plan's 0.56 um for pMOS diffusion without the band, because the pSD of sg13g2_buf_2, sg13g2_buf_8, sg13g2_decap_4 and sg13g2_slgcp_1 reaches 0.16 um past their edges (read by template/kit_heights.py); every PLEST cell with a pMOS uses the band. The abutment check of signoff/plest_core.toml lays every pair and flip of core cells, also against the three kit cells.
    * - R11
      - High-row ThickGateOx crosses the shared VSS rail into core rows.
      - high

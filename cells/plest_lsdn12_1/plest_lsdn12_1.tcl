@@ -8,7 +8,7 @@ plest::generate plest_lsdn12_1 {
     set output_n [plest::schematic_device $devices sg13_lv_nmos Y inverted]
     set output_p [plest::schematic_device $devices sg13_lv_pmos Y inverted]
 
-    set width [plest::begin plest_lsdn12_1 9]
+    set width [plest::begin plest_lsdn12_1 13]
     set height $plest::template::row_height
     set well [plest::template::row core nwell_bottom]
     set half [expr {$plest::template::contact_size / 2.0}]

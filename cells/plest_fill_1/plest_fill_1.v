@@ -1,0 +1,6 @@
+// plest_fill_1 filler
+`timescale 1ns/10ps
+`celldefine
+module plest_fill_1 ();
+endmodule
+`endcelldefine

@@ -1,0 +1,6 @@
+// plest_fill_2 filler
+`timescale 1ns/10ps
+`celldefine
+module plest_fill_2 ();
+endmodule
+`endcelldefine

@@ -1,0 +1,6 @@
+// plest_tap_1 row-end tap
+`timescale 1ns/10ps
+`celldefine
+module plest_tap_1 ();
+endmodule
+`endcelldefine

@@ -1,0 +1,6 @@
+* hv nMOS just short of its length on a high net
+
+.SUBCKT lengths_short_nmos A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=400.00n l=590.00n ng=1
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=800.00n l=500.00n ng=1
+.ENDS
