@@ -9,6 +9,7 @@ LIBRARIES := plest_core
 all: views
 
 include layout/layout.mk
+GDS := $(CORE_CELLS:%=build/gds/%.gds)
 include char/char.mk
 
 # Copy the built views into the committed folders
@@ -19,8 +20,10 @@ views: cells liberty
 
 # Run the project's tests, then sign off every library
 check: cells liberty
-	$(TCLSH) tests/all.tcl
-	$(MAKE) signoff
+	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
+	  echo "tests took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
+	  echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff:
 	@for library in $(LIBRARIES); do \

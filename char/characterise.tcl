@@ -1,0 +1,393 @@
+# Cell characterisation
+
+set charDir [file dirname [file normalize [info script]]]
+foreach part {common corners cells logic measure deck pool} {
+    source [file join $charDir $part.tcl]
+}
+
+namespace eval char {
+    # Reruns with a doubled window before a run fails
+    variable rerunLimit 4
+
+    variable store
+    array set store {}
+}
+
+# Pick the first line of a run log that reports an error
+proc char::logError {folder} {
+    set path [file join $folder ngspice.out]
+    if {![file exists $path]} {
+        return "no ngspice.out"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|singular|too small|aborted} $line]} {
+            return [string trim $line]
+        }
+    }
+    return "no error line in ngspice.out"
+}
+
+# Name a side state for a folder
+proc char::stateName {state} {
+    if {[dict size $state] == 0} {
+        return none
+    }
+    set name ""
+    dict for {pin value} $state {
+        append name $pin$value
+    }
+    return $name
+}
+
+# Order a state by the cell's inputs
+proc char::canonical {name state} {
+    set result [dict create]
+    foreach pin [pinsOf $name input] {
+        if {[dict exists $state $pin]} {
+            dict set result $pin [dict get $state $pin]
+        }
+    }
+    return $result
+}
+
+# Make the job of one arc point
+proc char::arcJob {runs corner name arc side row column netlist window attempt} {
+    variable slews
+    variable loads
+    set slew [expr {[lindex $slews $row] * 1e-9}]
+    set load [expr {[lindex $loads $column] * 1e-12}]
+    set built [arcDeck $name $arc $side $slew $load $corner $netlist $window]
+    set tag "[dict get $arc input]_[dict get $arc output]_[stateName $side]_${row}_${column}"
+    return [dict merge $built [dict create \
+        label "$corner $name [dict get $arc input]->[dict get $arc output] [stateName $side] slew $row load $column" \
+        folder [file join $runs $corner $name arc_$tag] \
+        finish [namespace current]::finishArc \
+        kind arc corner $corner cell $name arc $arc side $side row $row column $column \
+        netlist $netlist window $window attempt $attempt base $runs]]
+}
+
+# Make the job of one leakage state
+proc char::leakJob {runs corner name state netlist} {
+    set built [leakDeck $name $state $corner $netlist]
+    return [dict merge $built [dict create \
+        label "$corner $name leakage [stateName $state]" \
+        folder [file join $runs $corner $name leak_[stateName $state]] \
+        finish [namespace current]::finishLeak \
+        kind leak corner $corner cell $name state $state]]
+}
+
+# Check a finished run and read its waveforms
+proc char::readRun {job status} {
+    set folder [dict get $job folder]
+    if {$status ne "0"} {
+        error "ngspice exited with status $status: [logError $folder]"
+    }
+    set wave [readWave [file join $folder wave.txt] [dict get $job columns]]
+    checkStop $wave [dict get $job stop]
+    return $wave
+}
+
+# Finish an arc run: store it, or widen its window
+proc char::finishArc {job status} {
+    variable store
+    variable rerunLimit
+    set wave [readRun $job $status]
+    set attempt [dict get $job attempt]
+    set measuredEdges {}
+    foreach edge [dict get $job edges] {
+        set measured [measureEdge $wave $edge]
+        set state [dict get $measured status]
+        set step [nextStep $state $attempt $rerunLimit]
+        if {$step eq "fail"} {
+            if {$state eq "short"} {
+                error "[dict get $measured reason] after $attempt reruns"
+            }
+            error [dict get $measured reason]
+        }
+        if {$step eq "rerun"} {
+            set window [expr {2.0 * [dict get $job window]}]
+            incr attempt
+            set next [arcJob [dict get $job base] [dict get $job corner] [dict get $job cell] \
+                [dict get $job arc] [dict get $job side] [dict get $job row] [dict get $job column] \
+                [dict get $job netlist] $window $attempt]
+            dict set next note "[dict get $measured reason]; rerun $attempt of $rerunLimit with a [format %.3g [expr {$window * 1e9}]] ns window"
+            return $next
+        }
+        dict set measured inputEdge [dict get $edge inputEdge]
+        dict set measured direction [dict get $edge direction]
+        lappend measuredEdges $measured
+    }
+    set arc [dict get $job arc]
+    set key [list [dict get $job corner] [dict get $job cell] arc [dict get $arc input] \
+        [dict get $arc output] [dict get $job side] [dict get $job row] [dict get $job column]]
+    set store($key) $measuredEdges
+    return ""
+}
+
+# Finish a leakage run
+proc char::finishLeak {job status} {
+    variable store
+    set wave [readRun $job $status]
+    set name [dict get $job cell]
+    set state [dict get $job state]
+    set corner [dict get $job corner]
+    set measured [measureLeak $wave $name $state $corner]
+    if {[dict get $measured status] ne "ok"} {
+        error [dict get $measured reason]
+    }
+    set store([list $corner $name leak [canonical $name $state]]) $measured
+    return ""
+}
+
+# List the jobs of one cell at one corner
+proc char::cellJobs {runs corner name netlists} {
+    variable slews
+    variable loads
+    variable windowBase
+    variable windowPerSlew
+    variable windowPerFarad
+    variable thresholds
+    set netlist [file join $netlists $name.spice]
+    set kind [dict get [cell $name] kind]
+    set jobs {}
+
+    # Skip taps and fillers with no devices
+    if {$kind in {tap fill} && ![hasDevices $netlist]} {
+        return {}
+    }
+
+    # Leakage states
+    foreach state [vectors [pinsOf $name input]] {
+        lappend jobs [leakJob $runs $corner $name $state $netlist]
+    }
+
+    # Arc points, each starting with a window for its slew and load
+    set share [expr {0.01 * ([dict get $thresholds slewUpper] - [dict get $thresholds slewLower])}]
+    foreach arc [arcs $name] {
+        if {[dict get $arc sense] eq "non_unate"} {
+            error "$name: arc [dict get $arc input] to [dict get $arc output] is non-unate, which the characteriser does not handle"
+        }
+        foreach side [dict get $arc states] {
+            for {set row 0} {$row < [llength $slews]} {incr row} {
+                for {set column 0} {$column < [llength $loads]} {incr column} {
+                    set ramp [expr {[lindex $slews $row] * 1e-9 / $share}]
+                    set load [expr {[lindex $loads $column] * 1e-12}]
+                    set window [expr {$windowBase + $windowPerSlew * $ramp + $windowPerFarad * $load}]
+                    lappend jobs [arcJob $runs $corner $name $arc $side $row $column $netlist $window 0]
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
+# Gather the runs of one cell at one corner into its tables
+proc char::assemble {corner name} {
+    variable store
+    variable slews
+    variable loads
+    set kind [dict get [cell $name] kind]
+    set result [dict create kind $kind]
+
+    # Leakage per state and supply, and the worst state
+    set states {}
+    foreach state [vectors [pinsOf $name input]] {
+        set key [list $corner $name leak $state]
+        if {[info exists store($key)]} {
+            lappend states [dict create state $state power [dict get $store($key) power]]
+        }
+    }
+    if {[llength $states] > 0} {
+        dict set result leakage [dict create states $states worst [worstLeakage $states]]
+    }
+
+    # Tables of each arc, the slowest side state point by point
+    set arcResults {}
+    set charges [dict create]
+    foreach arc [arcs $name] {
+        set input [dict get $arc input]
+        set output [dict get $arc output]
+        set byState {}
+        foreach side [dict get $arc states] {
+            set tables [dict create]
+            for {set row 0} {$row < [llength $slews]} {incr row} {
+                for {set column 0} {$column < [llength $loads]} {incr column} {
+                    set key [list $corner $name arc $input $output $side $row $column]
+                    if {![info exists store($key)]} {
+                        error "$corner $name: no result for $input to $output, state '[when $side]', point $row $column"
+                    }
+                    set load [expr {[lindex $loads $column] * 1e-12}]
+                    foreach edge $store($key) {
+                        set direction [dict get $edge direction]
+                        set after [canonical $name [dict merge $side [dict create $input [expr {[dict get $edge inputEdge] eq "rise"}]]]]
+                        set energy [edgeEnergy $corner $name $output $edge $after $load]
+                        dict lappend tables cell_$direction [expr {[dict get $edge delay] * 1e9}]
+                        dict lappend tables ${direction}_transition [expr {[dict get $edge slew] * 1e9}]
+                        dict lappend tables ${direction}_power [expr {$energy * 1e12}]
+                        dict lappend charges $input [dict get $edge inputEdge] [dict get $edge inputCharge]
+                    }
+                }
+            }
+            set shaped [dict create]
+            dict for {table values} $tables {
+                dict set shaped $table [reshape $values [llength $loads]]
+            }
+            lappend byState $shaped
+        }
+        set merged [dict create]
+        foreach table {cell_rise rise_transition cell_fall fall_transition rise_power fall_power} {
+            set candidates {}
+            foreach shaped $byState {
+                lappend candidates [dict get $shaped $table]
+            }
+            dict set merged $table [tableGreatest $candidates]
+        }
+        lappend arcResults [dict create input $input output $output sense [dict get $arc sense] tables $merged]
+    }
+    dict set result arcs $arcResults
+
+    # Input capacitance from the charge of each edge, the greatest of all runs
+    set capacitance [dict create]
+    dict for {input pairs} $charges {
+        lassign [pinLevels $name $input $corner] low high
+        set rises {}
+        set falls {}
+        foreach {edge charge} $pairs {
+            if {$edge eq "rise"} {
+                lappend rises [expr {$charge / ($high - $low) * 1e12}]
+            } else {
+                lappend falls [expr {-$charge / ($high - $low) * 1e12}]
+            }
+        }
+        dict set capacitance $input [dict create rise [greatest $rises] fall [greatest $falls]]
+    }
+    dict set result capacitance $capacitance
+    return $result
+}
+
+# Split a flat list into rows
+proc char::reshape {values width} {
+    set rows {}
+    for {set index 0} {$index < [llength $values]} {incr index $width} {
+        lappend rows [lrange $values $index [expr {$index + $width - 1}]]
+    }
+    return $rows
+}
+
+# Return the state with the greatest total leakage power
+proc char::worstLeakage {states} {
+    if {[llength $states] == 0} {
+        error "no leakage states to pick the worst from"
+    }
+    set worst ""
+    set most ""
+    foreach entry $states {
+        set total 0.0
+        dict for {pin power} [dict get $entry power] {
+            set total [expr {$total + $power}]
+        }
+        if {$most eq "" || $total > $most} {
+            set worst [dict get $entry state]
+            set most $total
+        }
+    }
+    return [dict create state $worst power $most]
+}
+
+# Compute the internal energy of one edge, less leakage and the load's charge
+proc char::edgeEnergy {corner name output edge after load} {
+    variable store
+    set key [list $corner $name leak $after]
+    if {![info exists store($key)]} {
+        error "$corner $name: no leakage result for state '[when $after]'"
+    }
+    set leak [dict get $store($key) power]
+    set duration [dict get $edge duration]
+    set energy 0.0
+    dict for {column charge} [dict get $edge charges] {
+        set pin [string toupper [regsub {^i\(v_(.*)\)$} $column {\1}]]
+        set volts [supplyVoltage $name $pin $corner]
+        set energy [expr {$energy + $volts * $charge - [dict get $leak $pin] * $duration}]
+    }
+    if {[dict get $edge direction] eq "rise"} {
+        set power [dict get [cell $name] pins $output power]
+        set volts [supplyVoltage $name $power $corner]
+        set energy [expr {$energy - $load * $volts * [dict get $edge outputStep]}]
+    }
+    return $energy
+}
+
+# Characterise the cells of a row kind at its corners
+proc char::main {arguments} {
+    variable rows
+    variable root
+    set settings [options $arguments [dict create row core corners "" cells "" \
+        netlists [file join $root build extracted] runs [file join $root build char runs] \
+        results [file join $root build char results] workers ""]]
+    dict with settings {}
+    if {![dict exists $rows $row]} {
+        error "unknown row kind '$row'"
+    }
+    if {$corners eq ""} {
+        set corners [dict get $rows $row corners]
+    }
+    if {$cells eq ""} {
+        set cells [rowCells $row]
+    }
+    if {$workers eq ""} {
+        set workers [processors]
+    }
+
+    # List the jobs, longest windows first
+    set jobs {}
+    foreach corner $corners {
+        file delete -force [file join $runs $corner]
+        foreach name $cells {
+            if {[dict get [cell $name] row] ne $row} {
+                error "cell $name is no $row cell"
+            }
+            lappend jobs {*}[cellJobs $runs $corner $name $netlists]
+        }
+    }
+    set jobs [lsort -command [namespace current]::compareJobs $jobs]
+    puts "characterising [llength $cells] $row cells at [join $corners {, }]: [llength $jobs] runs on $workers workers"
+    flush stdout
+
+    set started [clock milliseconds]
+    set failures [runJobs $jobs $workers]
+    if {[llength $failures] > 0} {
+        puts stderr "[llength $failures] runs failed:"
+        foreach failure $failures {
+            puts stderr "  $failure"
+        }
+        exit 1
+    }
+
+    # Write the results of each corner
+    foreach corner $corners {
+        set data [dict create row $row corner $corner cells {}]
+        foreach name $cells {
+            dict set data cells $name [assemble $corner $name]
+        }
+        set path [file join $results ${row}_$corner.tcl]
+        writeResults $path char/characterise.tcl $data
+        puts "wrote $path"
+    }
+    puts [format "characterisation took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Order jobs: arcs with long windows first, so that the pool ends evenly
+proc char::compareJobs {first second} {
+    set a [expr {[dict exists $first window] ? [dict get $first window] : 0}]
+    set b [expr {[dict exists $second window] ? [dict get $second window] : 0}]
+    return [expr {$a < $b ? 1 : ($a > $b ? -1 : 0)}]
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {char::main $argv} message]} {
+        char::quit $message
+    }
+}

@@ -1,0 +1,232 @@
+# ngspice decks
+
+namespace eval char {
+    # Input edge start and the first window before any rerun
+    variable lead 50e-12
+    variable windowBase 1e-9
+    variable windowPerSlew 3.0
+    variable windowPerFarad 4e4
+
+    # Cap the time step at 2 ps even for slow ramps, because a slow input
+    # still gives fast output edges at small loads, and coarser steps moved
+    # their 20 to 80 percent times by up to a quarter
+    variable stepsPerRamp 25
+    variable shortestStep 0.2e-12
+    variable longestStep 2e-12
+}
+
+# Read the port order of a cell from its netlist
+proc char::netlistPorts {path name} {
+    if {![file exists $path]} {
+        error "missing netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> found rest] && $found eq $name} {
+            set ports {}
+            foreach word $rest {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    error "netlist $path holds no subcircuit $name"
+}
+
+# Report whether a netlist holds any device other than wiring capacitance
+proc char::hasDevices {path} {
+    if {![file exists $path]} {
+        error "missing netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*[xmdqr]\S*\s} $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Name the voltage source of a pin, as ngspice reports its current
+proc char::source {pin} {
+    return v_[string tolower $pin]
+}
+
+# Check that the netlist ports and the table pins agree
+proc char::checkPorts {name ports} {
+    set known [concat [dict keys [dict get [cell $name] pins]] [dict keys [supplies $name]]]
+    foreach port $ports {
+        if {$port ni $known} {
+            error "netlist of $name has port '$port', which the cell table lacks"
+        }
+    }
+    foreach pin $known {
+        if {$pin ni $ports} {
+            error "cell table names pin '$pin' of $name, which its netlist lacks"
+        }
+    }
+}
+
+# Write the lines that every deck shares
+proc char::deckHead {title name corner netlist} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set process [param $corner process]
+    set lines [list "* $title"]
+    foreach file {cornerMOSlv.lib cornerMOShv.lib} {
+        set path [file join $models $file]
+        if {![file exists $path]} {
+            error "missing model file $path"
+        }
+        lappend lines ".lib \"$path\" mos_$process"
+    }
+    lappend lines ".include \"[file normalize $netlist]\""
+    lappend lines ".temp [param $corner temp]"
+    lappend lines ""
+
+    # Supplies
+    dict for {pin entry} [supplies $name] {
+        set volts [param $corner [dict get $entry param]]
+        lappend lines "[source $pin] $pin 0 dc $volts"
+    }
+    return $lines
+}
+
+# Write the device instance
+proc char::instance {name netlist} {
+    set ports [netlistPorts $netlist $name]
+    checkPorts $name $ports
+    return "xdut [join $ports] $name"
+}
+
+# Write the control block around an analysis
+proc char::control {analysis columns} {
+    return [list ".control" "set num_threads=1" "set rndseed=1" \
+        "set wr_singlescale" "set wr_vecnames" $analysis \
+        "wrdata wave.txt [join $columns]" ".endc" ".end"]
+}
+
+# Build an arc deck: one input rise and one input fall at one grid point
+proc char::arcDeck {name arc side slew load corner netlist window} {
+    variable lead
+    variable stepsPerRamp
+    variable shortestStep
+    variable longestStep
+    variable thresholds
+    variable loads
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set sense [dict get $arc sense]
+    lassign [pinLevels $name $input $corner] inputLow inputHigh
+    lassign [pinLevels $name $output $corner] outputLow outputHigh
+
+    # Place the straight ramps, whose 20 to 80 percent time is the slew
+    set share [expr {0.01 * ([dict get $thresholds slewUpper] - [dict get $thresholds slewLower])}]
+    set ramp [expr {$slew / $share}]
+    set rise $lead
+    set fall [expr {$rise + $ramp + $window}]
+    set stop [expr {$fall + $ramp + $window}]
+
+    set title "$name [dict get $arc input] to $output, slew [format %.4g $slew] s, load [format %.4g $load] F, $corner"
+    set lines [deckHead $title $name $corner $netlist]
+
+    # Inputs
+    lappend lines [format "%s %s 0 pwl(0 %g %.6g %g %.6g %g %.6g %g %.6g %g)" \
+        [source $input] $input $inputLow $rise $inputLow [expr {$rise + $ramp}] $inputHigh \
+        $fall $inputHigh [expr {$fall + $ramp}] $inputLow]
+    dict for {pin value} $side {
+        lassign [pinLevels $name $pin $corner] low high
+        lappend lines "[source $pin] $pin 0 dc [expr {$value ? $high : $low}]"
+    }
+
+    # Loads: the measured output gets the grid load, others the least
+    foreach pin [pinsOf $name output] {
+        set farads [expr {$pin eq $output ? $load : [lindex $loads 0] * 1e-12}]
+        lappend lines [format "c_%s %s 0 %.6g" [string tolower $pin] $pin $farads]
+    }
+    lappend lines [instance $name $netlist] ""
+
+    # Simulate and save the waveforms
+    set step [expr {min(max($ramp / $stepsPerRamp, $shortestStep), $longestStep)}]
+    set currents {}
+    dict for {pin entry} [supplies $name] {
+        if {[string match *power [dict get $entry type]]} {
+            lappend currents "i([source $pin])"
+        }
+    }
+    set columns [concat [list "v($input)" "v($output)"] $currents [list "i([source $input])"]]
+    lappend lines {*}[control [format "tran %.6g %.6g 0 %.6g" $step $stop $step] $columns]
+
+    # Describe both edges for the measurement
+    set supplyVolts [dict create]
+    dict for {pin entry} [supplies $name] {
+        if {[string match *power [dict get $entry type]]} {
+            dict set supplyVolts "i([source $pin])" [param $corner [dict get $entry param]]
+        }
+    }
+    set inverting [expr {$sense eq "negative_unate"}]
+    set edges {}
+    foreach inputEdge {rise fall} from [list $rise $fall] to [list $fall $stop] {
+        set direction [expr {($inputEdge eq "rise") != $inverting ? "rise" : "fall"}]
+        lappend edges [dict create from $from to $to inputEdge $inputEdge \
+            inputColumn "v($input)" inputLow $inputLow inputHigh $inputHigh \
+            inputSource "i([source $input])" \
+            outputColumn "v($output)" outputLow $outputLow outputHigh $outputHigh \
+            direction $direction supplies $supplyVolts]
+    }
+    return [dict create deck [join $lines \n]\n columns $columns stop $stop edges $edges]
+}
+
+# Build a leakage deck: inputs held in one state
+proc char::leakDeck {name state corner netlist} {
+    set title "$name leakage [expr {[dict size $state] ? [when $state] : {}}], $corner"
+    set lines [deckHead $title $name $corner $netlist]
+    dict for {pin value} $state {
+        lassign [pinLevels $name $pin $corner] low high
+        lappend lines "[source $pin] $pin 0 dc [expr {$value ? $high : $low}]"
+    }
+    lappend lines [instance $name $netlist] ""
+    set columns {}
+    dict for {pin entry} [supplies $name] {
+        lappend columns "i([source $pin])"
+    }
+    foreach pin [pinsOf $name output] {
+        lappend columns "v($pin)"
+    }
+    lappend lines {*}[control "tran 1e-12 1e-11" $columns]
+    return [dict create deck [join $lines \n]\n columns $columns stop 1e-11]
+}
+
+# Measure a leakage run: the supply currents and the output levels
+proc char::measureLeak {wave name state corner} {
+    variable startShare
+    set result [dict create status ok]
+    dict for {pin entry} [supplies $name] {
+        set current [lindex [dict get $wave "i([source $pin])"] end]
+        set volts [param $corner [dict get $entry param]]
+        dict set result power $pin [expr {-$current * $volts}]
+        dict set result current $pin [expr {-$current}]
+    }
+    foreach pin [pinsOf $name output] {
+        set function [dict get [cell $name] pins $pin function]
+        set expected [evaluate $function $state]
+        lassign [pinLevels $name $pin $corner] low high
+        set target [expr {$expected ? $high : $low}]
+        set level [lindex [dict get $wave [string tolower "v($pin)"]] end]
+        if {abs($level - $target) > $startShare * ($high - $low)} {
+            return [dict create status broken reason "output $pin sits at [format %.3f $level] V in state '[when $state]', not at [format %.3f $target] V"]
+        }
+    }
+    return $result
+}
