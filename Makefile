@@ -6,11 +6,15 @@ LIBRARIES := plest_core
 
 .PHONY: all views check test signoff clean
 
-all: views
+all: views results
 
 include layout/layout.mk
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 include char/char.mk
+include bench/bench.mk
+
+# The PLEST netlists of the comparison table come from the characteriser's extraction
+$(RESULTS_CELLS:%=build/extracted/%.spice): build/char/extracted.stamp
 
 # Copy the built views into the committed folders
 views: cells liberty

@@ -1,6 +1,9 @@
 # Input threshold bench
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval threshold {
+    namespace import ::bench::*
     variable cell plest_lsdn12_1
     variable step 0.001
 }
@@ -8,40 +11,6 @@ namespace eval threshold {
 proc threshold::fail {message} {
     puts stderr "threshold: $message"
     exit 1
-}
-
-proc threshold::setting {name} {
-    global env
-    if {![info exists env($name)] || [string trim $env($name)] eq ""} {
-        error "$name is not set"
-    }
-    return [string trim $env($name)]
-}
-
-proc threshold::voltage {name} {
-    set value [setting $name]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$name is not a positive voltage: $value"
-    }
-    return $value
-}
-
-# Return the port list of CELL's .subckt line in the netlist text.
-proc threshold::ports {text cell} {
-    regsub -all {\n\+} $text { } joined
-    foreach line [split $joined \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [string equal -nocase [lindex $words 1] $cell]} {
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} break
-                lappend ports $word
-            }
-            return $ports
-        }
-    }
-    error "no .subckt $cell in the netlist"
 }
 
 # Map each port onto a bench node.
@@ -87,20 +56,7 @@ proc threshold::deck {header netlist nodes vdd vddh} {
 
 # Read the two thresholds from ngspice's output.
 proc threshold::parse {log} {
-    set found {}
-    foreach line [split $log \n] {
-        if {![regexp {^threshold_figure\s+(\S+)\s*=\s*(.*)$} $line -> name value]} continue
-        set value [string trim $value]
-        if {![string is double -strict $value]} {
-            error "figure $name is not a number: '$value'"
-        }
-        if {[dict exists $found $name]} { error "figure $name is printed twice" }
-        dict set found $name $value
-    }
-    foreach name {rising falling} {
-        if {![dict exists $found $name]} { error "figure $name is missing from the ngspice output" }
-    }
-    return $found
+    return [bench::parse $log threshold_figure {rising falling}]
 }
 
 # Reduce the two sweeps to the figures that the spec judges.
@@ -133,29 +89,14 @@ proc threshold::main {} {
     puts "threshold: $cell at corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {?}}], VDD $vdd V, input swept to $vddh V"
 
     # write the deck
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    set nodes [connect [ports $text $cell]]
+    set nodes [connect [ports [read_text $netlist] $cell]]
     file mkdir $folder
     set handle [open [file join $folder threshold.sp] w]
     puts -nonewline $handle [deck $header $netlist $nodes $vdd $vddh]
     close $handle
 
     # run ngspice on one thread
-    set env(OMP_NUM_THREADS) 1
-    set log [file join $folder threshold.log]
-    set status [catch {exec -ignorestderr sh -c {cd "$1" && exec ngspice -b threshold.sp > threshold.log 2>&1} sh $folder} message]
-    if {$status} {
-        error "ngspice failed ($message), see $log"
-    }
-    if {![file exists $log]} { error "ngspice wrote no output, $log is missing" }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error:?\s.*$} $text problem]} {
-        error "ngspice reported '$problem', see $log"
-    }
+    set text [simulate $folder threshold.sp]
 
     # print the figures
     foreach {name value} [figures [parse $text] $vddh] {

@@ -1,0 +1,295 @@
+# Comparison table of the delay bench
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] delay.tcl]
+
+namespace eval results {
+    namespace import ::bench::*
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable corners {
+        typ {process tt temp 25 vdd 1.20 vddh 3.30 name Typical}
+        slow {process ss temp 125 vdd 1.08 vddh 3.00 name Slow}
+    }
+    variable names {rise_ps fall_ps distortion_ps leakage_vdd_low_pa leakage_vdd_high_pa}
+    variable seed 1
+
+    # filled by the worker pool
+    variable running 0
+    variable finished {}
+    variable failures {}
+}
+
+proc results::fail {message} {
+    puts stderr "results: $message"
+    exit 1
+}
+
+proc results::options {arguments} {
+    variable root
+    global env
+    set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    set result [dict create \
+        -cells plest_lsdn12_1 \
+        -kit {sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4} \
+        -extracted [file join $root build extracted] \
+        -work [file join $root build results] \
+        -bench [file join $root bench delay.tcl] \
+        -lef [file join $root lef plest_core.lef] \
+        -kit_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] \
+        -pdk $kit \
+        -output [file join $root doc results.md] \
+        -run "tclsh bench/results.tcl" \
+        -workers 0]
+    if {[llength $arguments] % 2} { error "options come in pairs: $arguments" }
+    foreach {option value} $arguments {
+        if {![dict exists $result $option]} { error "unknown option $option" }
+        dict set result $option $value
+    }
+    return $result
+}
+
+# Return the area of CELL from the SIZE of its macro in the LEF text.
+proc results::area {text cell} {
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "MACRO"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
+            lassign $words -> width by height end
+            if {$by ne "BY" || $end ne ";" || [llength $words] != 5
+                    || ![regexp $bench::number $width] || ![regexp $bench::number $height]
+                    || $width <= 0 || $height <= 0} {
+                error "macro $cell has a garbled SIZE line: '[string trim $line]'"
+            }
+            return [expr {$width * $height}]
+        } elseif {$inside && $words eq [list END $cell]} {
+            break
+        }
+    }
+    error "no SIZE for macro $cell in the LEF"
+}
+
+# Read the figures from a bench's output.
+proc results::collect {output} {
+    variable names
+    set found {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
+        if {![regexp $bench::number $value]} {
+            error "figure $name is not a number: '$value'"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "figure $name is missing from the bench output" }
+    }
+    return $found
+}
+
+# Write the corner's header and the kit's .spiceinit into the run folder.
+proc results::prepare {folder corner pdk} {
+    variable corners
+    file delete -force $folder
+    file mkdir $folder
+    set models [file join $pdk libs.tech ngspice models]
+    set process [dict get $corners $corner process]
+    set lines [list "* $corner, written by bench/results.tcl"]
+    foreach library {cornerMOSlv.lib cornerMOShv.lib} {
+        set path [file join $models $library]
+        if {![file exists $path]} { error "missing model file $path" }
+        lappend lines ".lib \"$path\" mos_$process"
+    }
+    lappend lines ".temp [dict get $corners $corner temp]" ""
+    set handle [open [file join $folder header.spice] w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    set init [file join $pdk libs.tech ngspice .spiceinit]
+    if {![file exists $init]} { error "missing $init" }
+    file copy $init [file join $folder .spiceinit]
+    return [file join $folder header.spice]
+}
+
+# Return the environment that signoff would give the bench for CELL at CORNER.
+proc results::environment {cell corner netlist folder header pdk} {
+    variable corners
+    variable seed
+    set values [dict get $corners $corner]
+    return [dict create \
+        SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist \
+        SIGNOFF_CORNER $corner SIGNOFF_PROCESS [dict get $values process] \
+        SIGNOFF_VDD [dict get $values vdd] SIGNOFF_TEMP [dict get $values temp] \
+        SIGNOFF_SEED $seed SIGNOFF_VDDH [dict get $values vddh] \
+        PDK_ROOT [file dirname $pdk] PDK [file tail $pdk]]
+}
+
+proc results::launch {bench job} {
+    variable running
+    global env
+    foreach {key value} [dict get $job environment] { set env($key) $value }
+    set channel [open |[list [info nameofexecutable] $bench 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list results::receive $channel [dict get $job key] ""]
+    incr running
+    puts "results: [join [dict get $job key] { at }] started"
+}
+
+proc results::receive {channel key output} {
+    variable running
+    variable finished
+    variable failures
+    append output [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list results::receive $channel $key $output]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    incr running -1
+    set output [string trimright $output]
+    if {$status} {
+        set last [lindex [split $output \n] end]
+        dict set failures $key "the bench failed: [expr {$last eq {} ? $message : $last}]"
+    } elseif {[catch {collect $output} figures]} {
+        dict set failures $key $figures
+    } else {
+        dict set finished $key $figures
+        puts [format "results: %s done, rise %s ps, fall %s ps" [join $key { at }] \
+            [dict get $figures rise_ps] [dict get $figures fall_ps]]
+    }
+}
+
+# Run every job with at most WORKERS benches at a time.
+proc results::pool {bench jobs workers} {
+    variable running
+    variable finished
+    variable failures
+    set running 0
+    set finished {}
+    set failures {}
+    set waiting $jobs
+    while {[llength $waiting] || $running} {
+        while {[llength $waiting] && $running < $workers} {
+            launch $bench [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+        }
+        vwait results::running
+    }
+    if {[dict size $failures]} {
+        set lines {}
+        foreach job $jobs {
+            set key [dict get $job key]
+            if {[dict exists $failures $key]} { lappend lines "[join $key { at }]: [dict get $failures $key]" }
+        }
+        error [join $lines \n]
+    }
+    return $finished
+}
+
+# Format a current in pA with about three significant digits, never as zero.
+proc results::current {value} {
+    if {$value >= 100} { return [format %.0f $value] }
+    if {$value >= 10} { return [format %.1f $value] }
+    if {$value >= 1} { return [format %.2f $value] }
+    return [format %.3g $value]
+}
+
+proc results::document {cells kit areas figures inputs run date} {
+    variable corners
+    set lines [list \
+        "<!-- Generated by bench/results.tcl with `$run` on $date; do not edit. -->" \
+        "" \
+        "# Delay and leakage beside the kit's cells" \
+        "" \
+        "This page compares each PLEST core cell that has a data input with the kit's [join [lrange $kit 0 end-1] {, }] and [lindex $kit end], so that you can see what a level shifter costs against a plain inverter or buffer in the same row. Every figure below comes from one run of the same delay bench on each cell's extracted netlist, kit cells included, and was written by bench/results.tcl with `$run` on $date." \
+        "" \
+        "## Measurement" \
+        "" \
+        "bench/delay.tcl drives input A with a straight ramp whose 20% to 80% time is 50 ps, first rising and then falling, and loads the output with 10 fF. The input swings from 0 V to the cell's input level, which is the periphery supply for plest_lsdn12_1 and VDD for every other cell. A delay runs from 50% of the input swing to 50% of VDD on the output. Rise and fall name the output's edge, so the rise of an inverter follows its falling input. Distortion is the rise delay minus the fall delay, which is the duty-cycle distortion that the cell adds to a clock, and it is negative where the output falls later than it rises. Leakage is the current that the VDD supply delivers in a DC operating point with the input held low or high." \
+        "" \
+        "The netlists are the ones that `signoff extract` writes to build/extracted, simulated with the kit's cornerMOSlv.lib and cornerMOShv.lib. The areas are the SIZE of each macro in lef/plest_core.lef and in the kit's sg13g2_stdcell.lef." \
+        ""]
+    dict for {corner values} $corners {
+        dict with values {}
+        lappend lines "## $name corner" "" \
+            "The $corner corner uses the $process models at $temp C, with VDD at [format %.2f $vdd] V and the periphery supply at [format %.2f $vddh] V." "" \
+            "| Cell | Area (um\u00b2) | Input high (V) | Rise (ps) | Fall (ps) | Distortion (ps) | Leakage, input low (pA) | Leakage, input high (pA) |" \
+            "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+        foreach cell [concat $cells $kit] {
+            set figure [dict get $figures [list $cell $corner]]
+            set level [dict get $inputs $cell]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $cell \
+                [format %.2f [dict get $areas $cell]] \
+                [format %.2f [expr {$level eq "SIGNOFF_VDDH" ? $vddh : $vdd}]] \
+                [format %.1f [dict get $figure rise_ps]] [format %.1f [dict get $figure fall_ps]] \
+                [format %.1f [dict get $figure distortion_ps]] \
+                [current [dict get $figure leakage_vdd_low_pa]] \
+                [current [dict get $figure leakage_vdd_high_pa]]]
+        }
+        lappend lines ""
+    }
+    lappend lines "## Regenerating this page" "" \
+        "Run `make cells liberty` first, so that the extracted netlists of the PLEST cells exist. `make -f bench/bench.mk results` then extracts the kit's cells with `signoff extract`, runs the bench on every cell at both corners with one ngspice process per worker, and rewrites this page. The run folders stay in build/results, each with its deck and ngspice log." ""
+    return [join $lines \n]
+}
+
+proc results::main {arguments} {
+    variable corners
+    variable root
+    set options [options $arguments]
+    dict with options {}
+    set bench [file normalize ${-bench}]
+    set cells ${-cells}
+    set kit ${-kit}
+
+    # read the areas
+    set areas {}
+    foreach {cells_of lef} [list $cells ${-lef} $kit ${-kit_lef}] {
+        set text [read_text $lef]
+        foreach cell $cells_of {
+            if {[catch {area $text $cell} area]} { error "$lef: $area" }
+            dict set areas $cell $area
+        }
+    }
+
+    # prepare a run folder for each cell and corner
+    set inputs {}
+    set jobs {}
+    foreach cell [concat $cells $kit] {
+        set netlist [file normalize [file join ${-extracted} $cell.spice]]
+        if {![file readable $netlist]} { error "missing extracted netlist $netlist" }
+        dict set inputs $cell [expr {[dict exists $delay::inputs $cell] ? [dict get $delay::inputs $cell] : "SIGNOFF_VDD"}]
+        foreach corner [dict keys $corners] {
+            set folder [file normalize [file join ${-work} ${cell}_$corner]]
+            set header [prepare $folder $corner ${-pdk}]
+            lappend jobs [dict create key [list $cell $corner] \
+                environment [environment $cell $corner $netlist $folder $header ${-pdk}]]
+        }
+    }
+
+    # run the benches
+    global env
+    unset -nocomplain env(SPICE_USERINIT_DIR)
+    set workers ${-workers}
+    if {$workers <= 0} { set workers [exec nproc] }
+    set workers [expr {min($workers, [llength $jobs])}]
+    puts "results: [llength $jobs] runs on $workers workers"
+    set figures [pool $bench $jobs $workers]
+
+    # write the page
+    set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set text [document $cells $kit $areas $figures $inputs ${-run} $date]
+    file mkdir [file dirname ${-output}]
+    set handle [open ${-output} w]
+    fconfigure $handle -encoding utf-8
+    puts -nonewline $handle $text
+    close $handle
+    puts "results: wrote ${-output}"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {results::main $argv} message]} {
+        results::fail $message
+    }
+}

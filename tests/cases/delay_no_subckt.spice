@@ -1,0 +1,2 @@
+* devices only, no subcircuit
+X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -1,0 +1,23 @@
+# Delay bench stand-in
+
+set mode [expr {[info exists env(RESULTS_FAKE)] ? $env(RESULTS_FAKE) : "good"}]
+set cell [file rootname [file tail $env(SIGNOFF_NETLIST)]]
+puts "delay: stand-in for $cell at $env(SIGNOFF_CORNER)"
+
+# fail as asked
+if {$mode eq "broken" && $env(SIGNOFF_CORNER) eq "slow"} {
+    puts stderr "delay: ngspice failed (stand-in)"
+    exit 1
+}
+if {$mode eq "garbled"} {
+    puts "rise_ps = 1.2.3"
+}
+
+# print figures that show the corner each run was given
+puts "rise_ps = [expr {$env(SIGNOFF_VDD) * 100}]"
+puts "fall_ps = $env(SIGNOFF_TEMP)"
+puts "distortion_ps = [expr {$env(SIGNOFF_VDD) * 100 - $env(SIGNOFF_TEMP)}]"
+puts "leakage_vdd_low_pa = $env(SIGNOFF_VDDH)"
+if {$mode ne "short"} {
+    puts "leakage_vdd_high_pa = [string length $cell].5"
+}

@@ -29,7 +29,7 @@ On a fresh clone, these two commands are the whole set-up:
 
 | Command | Does |
 | --- | --- |
-| `make` | builds every layout, the LEF, the extracted netlists and the Liberty and Verilog files, and copies LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
+| `make` | builds every layout, the LEF, the extracted netlists and the Liberty and Verilog files, copies LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes the comparison table doc/results.md |
 | `make check` | builds into build/ only, runs the project's own tests, then `signoff run signoff/plest_core.toml` whole, and fails when either fails |
 
 `make check` never writes into lef/, lib/ or verilog/, so signoff compares the committed views with the ones just built.
