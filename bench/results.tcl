@@ -28,7 +28,10 @@ proc results::fail {message} {
 proc results::options {arguments} {
     variable root
     global env
-    set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        results::fail "PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
     set result [dict create \
         -cells plest_lsdn12_1 \
         -kit {sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4} \

@@ -389,7 +389,7 @@ puts "decks"
 test char-deck-1 {an arc deck ramps 20 to 80% in the table's slew at the corner's levels} -setup {
     set saved [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
     if {$saved eq ""} {
-        set env(PDK_ROOT) /opt/pdk
+        set env(PDK_ROOT) [file join [pwd] pdk]
     }
 } -body {
     set arc [lindex [char::arcs plest_lsdn12_1] 0]

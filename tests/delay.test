@@ -93,7 +93,6 @@ proc rounded {figures} {
     return $result
 }
 
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set netlist [file join $root build extracted plest_lsdn12_1.spice]
 set slew 50e-12
 set load 10e-15

@@ -63,7 +63,6 @@ proc fake_ngspice {name case code} {
 }
 
 # prepare the typical corner
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
 set spiceinit [file join $work spiceinit]

@@ -1,5 +1,5 @@
 // plest_fill_1 filler
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module plest_fill_1 ();
 endmodule

@@ -1,5 +1,5 @@
 // plest_lsdn12_1 down-shifter
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module plest_lsdn12_1 (A, Y);
 

@@ -1,5 +1,5 @@
 // plest_tiehi_1 constant one
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module plest_tiehi_1 (Y);
 

@@ -1,5 +1,5 @@
 // plest_tielo_1 constant zero
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module plest_tielo_1 (Y);
 
