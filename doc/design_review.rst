@@ -76,6 +76,26 @@ First review
      - The flow draws the high and ladder rails itself and uses pdngen for the core rails only.
      - Not built yet: pending rows ``plest_core:routed`` and ``plan:block:counter_io`` (routed block issue).
 
+Items the first review did not reach
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Covered by
+   * - Abutment of the final ThickGateOx geometry in the kit's deck
+     - Core cells: the abutment check of signoff/plest_core.toml, with plest_lsdn12_1's ThickGateOx 0.43 um inside every edge, beside itself and the three kit cells. High cells: pending row ``plan:library:plest_high``.
+   * - OpenSTA's handling of the Liberty attributes
+     - The liberty check of signoff/plest_core.toml reads both core Liberty files in OpenSTA and Yosys; ``tests/char.test`` checks the level shifter attributes and the supplies of every cell.
+   * - The down-shifter's thresholds in simulation
+     - The spec rows ``lsdn12_threshold_low`` and ``lsdn12_threshold_high`` (bench/threshold.tcl on the extracted netlist, both corners, -40 C to 125 C, input supply 2.16 V to 3.63 V); ``tests/threshold.test`` compares the bench with a slow transient ramp.
+   * - The isolation cells' clamp currents
+     - Pending rows ``plan:bench:clamp`` and ``plan:doc:crowbar``.
+   * - signoff's own run time
+     - doc/ci_budget.md.
+
 Second review
 -------------
 

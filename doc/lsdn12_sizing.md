@@ -26,13 +26,13 @@ bench/threshold.tcl measures the threshold with a DC sweep of A from 0 V to the 
 | typ | tt | 1.20 | 0.625 V | 0.638 V | 0.669 V |
 | slow | ss | 1.08 | 0.570 V | 0.581 V | 0.602 V |
 
-The rising and falling sweeps agree within 1 mV, so the cell has no hysteresis. The schematic sweep in build/sizing (run h_0.4_2.4_0.6_0.7) also covers the skewed and fast models, which are not signoff corners yet: 0.538 V (fs, -40 C, 1.08 V), 0.574 V (fs, 125 C), 0.600 V (sf, -40 C), 0.637 V (sf, 125 C) and 0.683 V (ff, -40 C, 1.32 V). The lowest case, fs at -40 C, still keeps 0.1 V above the rule's lower bound.
+The rising and falling sweeps agree within 1 mV, so the cell has no hysteresis. The sizing sweep on the schematic (run h_0.4_2.4_0.6_0.7, a scratch script under build/sizing that is not kept in the repository) also covers the skewed and fast models, which are not signoff corners yet: 0.538 V (fs, -40 C, 1.08 V), 0.574 V (fs, 125 C), 0.600 V (sf, -40 C), 0.637 V (sf, 125 C) and 0.683 V (ff, -40 C, 1.32 V). The lowest case, fs at -40 C, still keeps 0.1 V above the rule's lower bound.
 
 The threshold stays near the sg13_hv nMOS threshold voltage, because the input pMOS has only VDD minus the input voltage of gate drive and is nearly off at the switching point. Widths move it by a few tens of millivolts only. Note that the cell does not accept the customary input-low level of 0.8 V of a 3.3 V interface. A low on A must stay below the threshold, which the rule keeps at 0.43 V or more and which is at least 0.57 V at the signoff corners.
 
 ## Delay
 
-The delays below are for a 50 ps input slew (20% to 80%) and 10 fF on Y, measured from 50% of the input swing to 50% of VDD. sg13g2_buf_1 is simulated beside the cell with a core-level input. The figures come from the schematic sweep build/sizing/size.tcl, run h_0.4_2.4_0.6_0.7. The delay bench on the extracted netlist will replace them.
+The delays below are for a 50 ps input slew (20% to 80%) and 10 fF on Y, measured from 50% of the input swing to 50% of VDD. sg13g2_buf_1 is simulated beside the cell with a core-level input. The figures come from the same sizing sweep on the schematic (run h_0.4_2.4_0.6_0.7, not kept in the repository). For the extracted netlist, see doc/results.md and the delay rows of signoff/plest_core.toml, which bench/delay.tcl measures: 128 ps rise and 249 ps fall at typ, 197 ps and 404 ps at slow, in the run that doc/results.md names.
 
 | Corner | Temperature | Input high (V) | Rise (ps) | Fall (ps) | Rise minus fall (ps) | sg13g2_buf_1 rise, fall (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
