@@ -31,19 +31,25 @@ proc char::writeResults {path generator data} {
     close $channel
 }
 
-# Read a results file back
-proc char::readResults {path} {
+# Read a whole file, naming what it should hold when it is missing
+proc char::readText {path what} {
     if {![file exists $path]} {
-        error "missing results file $path"
+        error "missing $what $path"
     }
     set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read a results file back
+proc char::readResults {path} {
     set lines {}
-    foreach line [split [read $channel] \n] {
+    foreach line [split [readText $path "results file"] \n] {
         if {[string index $line 0] ne "#"} {
             lappend lines $line
         }
     }
-    close $channel
     set text [join $lines \n]
     if {[catch {dict size $text}]} {
         error "garbled results file $path"

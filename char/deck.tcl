@@ -17,12 +17,7 @@ namespace eval char {
 
 # Read the port order of a cell from its netlist
 proc char::netlistPorts {path name} {
-    if {![file exists $path]} {
-        error "missing netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [readText $path netlist]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> found rest] && $found eq $name} {
@@ -41,12 +36,7 @@ proc char::netlistPorts {path name} {
 
 # Report whether a netlist holds any device other than wiring capacitance
 proc char::hasDevices {path} {
-    if {![file exists $path]} {
-        error "missing netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [readText $path netlist]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*[xmdqr]\S*\s} $line]} {
             return 1

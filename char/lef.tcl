@@ -4,12 +4,7 @@ namespace eval char {}
 
 # Read the size of every macro in a LEF file, in um
 proc char::lefSizes {path} {
-    if {![file exists $path]} {
-        error "missing LEF $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [readText $path LEF]
     set sizes [dict create]
     set macro ""
     set number 0

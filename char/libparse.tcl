@@ -57,12 +57,7 @@ proc char::lineOf {text position} {
 # A node is a dict: kind (group, simple or complex), name, and args, value
 # or body as the kind needs.
 proc char::libRead {path} {
-    if {![file exists $path]} {
-        error "missing Liberty $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [readText $path Liberty]
     set tokens [libTokens $text $path]
     set index 0
     set nodes [libStatements $tokens index $text $path]

@@ -10,12 +10,7 @@ namespace eval char {
 
 # Read a waveform written by wrdata with a header, checking its columns
 proc char::readWave {path columns} {
-    if {![file exists $path]} {
-        error "missing ngspice result $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [readText $path "ngspice result"]] \n]
     if {[llength $lines] < 2} {
         error "garbled ngspice result $path: no data rows"
     }

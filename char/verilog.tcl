@@ -94,12 +94,7 @@ proc char::main {arguments} {
         set library [libRead $libraryPath]
         foreach name [rowCells $row] {
             set path [file join $cells $name $name.v]
-            if {![file exists $path]} {
-                error "missing Verilog model $path"
-            }
-            set channel [open $path]
-            set text [read $channel]
-            close $channel
+            set text [readText $path "Verilog model"]
             lappend bodies [string trimright [withSpecify $text $name [specifyLines $library $name] $path]] ""
         }
     }
