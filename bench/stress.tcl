@@ -1,0 +1,854 @@
+# Device stress bench
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Source the delay bench once for its top-cell search and edge timing,
+# because sourcing it twice fails on its namespace import.
+if {[info commands ::delay::top] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] delay.tcl]
+}
+
+namespace eval stress {
+    namespace import ::bench::*
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Ports of each cell: input and its high level, output, supplies, ground.
+    # A port marked half sits at half the level of the port that it names.
+    variable cells {
+        plest_lsdn12_1 {A {input SIGNOFF_VDDH} Y output VDD {supply SIGNOFF_VDD} VSS ground}
+        plest_lsup24_1 {A {input SIGNOFF_VDD} Y output VDD {supply SIGNOFF_VDD24} VBIAS {half VDD} VSS ground}
+    }
+
+    variable models {
+        sg13_lv_nmos {lv n} sg13_lv_pmos {lv p}
+        sg13_hv_nmos {hv n} sg13_hv_pmos {hv p}
+    }
+
+    # Transient cases as name, input slew, output load
+    variable cases {
+        50ps_10fF 50e-12 10e-15
+        18.6ps_1fF 18.6e-12 1e-15
+        18.6ps_300fF 18.6e-12 300e-15
+        2.5ns_1fF 2.5e-9 1e-15
+        2.5ns_300fF 2.5e-9 300e-15
+    }
+    variable longest_step 2e-12
+    variable steps_per_ramp 25
+
+    # Power-up cases of the ladder
+    variable ramp_cases {together late floating}
+    variable ramp_lead 10e-9
+    variable ramp_time 1e-6
+    variable ramp_toggle 2e-6
+    variable ramp_bias_delay 1e-6
+    variable ramp_pulse 100e-9
+    variable ramp_slew 50e-12
+    variable ramp_load 10e-15
+    variable ramp_step 0.5e-9
+    variable ramp_switch {ron=10 roff=1e12}
+    variable ramp_settled 0.9
+
+    variable pairs {gs gd ds gb db sb}
+    variable gate_pairs {gs gd gb}
+    variable junction_pairs {db sb}
+    variable short_length {n 0.6 p 0.5}
+    variable short_limit 1.32
+    variable seed 1
+}
+
+proc stress::fail {message} {
+    puts stderr "stress: $message"
+    exit 1
+}
+
+proc stress::options {arguments} {
+    variable root
+    set result [dict create netlist "" ramps 0 \
+        clamp [file join $root build extracted plest_tapladder_1.spice]]
+    set count [llength $arguments]
+    for {set index 0} {$index < $count} {incr index} {
+        set option [lindex $arguments $index]
+        switch -- $option {
+            -ramps { dict set result ramps 1 }
+            -netlist - -clamp {
+                if {$index + 1 >= $count} { error "$option needs a path" }
+                dict set result [string range $option 1 end] [lindex $arguments [incr index]]
+            }
+            default { error "unknown option $option, expected -netlist PATH, -ramps or -clamp PATH" }
+        }
+    }
+    return $result
+}
+
+# Convert a SPICE number with an optional scale suffix.
+proc stress::quantity {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
+            $word -> value suffix]} {
+        error "'$word' is not a number"
+    }
+    if {$suffix ne ""} { set value [expr {$value * [dict get $scales [string tolower $suffix]]}] }
+    return [expr {double($value)}]
+}
+
+# Read the MOS devices of subcircuit TOP and return {devices copy}, where the
+# copy is the netlist with continuation lines joined and CDL M lines made X lines.
+proc stress::devices {text top} {
+    variable models
+
+    # join continuation lines, keeping the number of each first line
+    set logical {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+" && [llength $logical]} {
+            lset logical end 1 "[lindex $logical end 1] [string range $line 1 end]"
+        } else {
+            lappend logical [list $number $line]
+        }
+    }
+    set defined {}
+    foreach entry $logical {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string equal -nocase [lindex $words 0] .subckt]} { lappend defined [string tolower [lindex $words 1]] }
+    }
+
+    set devices {}
+    set copy {}
+    set inside ""
+    foreach entry $logical {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        set kind [string index $first 0]
+
+        # pass comments, blank lines and subcircuit bounds
+        if {$first eq "" || $kind eq "*"} {
+            lappend copy $line
+            continue
+        }
+        if {$first eq ".subckt"} {
+            if {$inside ne ""} { error "line $number opens a subcircuit inside $inside: $line" }
+            set inside [lindex $words 1]
+            lappend copy $line
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$inside eq ""} { error "line $number closes no subcircuit: $line" }
+            set inside ""
+            lappend copy $line
+            continue
+        }
+        if {$first eq ".end"} {
+            lappend copy $line
+            continue
+        }
+        if {$kind ni {c r m x}} { error "unparsed line $number: $line" }
+        if {$inside eq ""} { error "line $number lies outside a subcircuit: $line" }
+
+        # split nets from parameters
+        set nets {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                lappend parameters $word
+            } elseif {[llength $parameters]} {
+                error "unparsed line $number: $line"
+            } else {
+                lappend nets $word
+            }
+        }
+        if {$kind in {c r}} {
+            if {[llength $nets] < 3} { error "unparsed line $number: $line" }
+            lappend copy $line
+            continue
+        }
+        set model [string tolower [lindex $nets end]]
+        set nets [lrange $nets 0 end-1]
+        if {![dict exists $models $model]} {
+            if {$model in $defined} {
+                error "line $number instantiates subcircuit $model, but the netlist must be flat: $line"
+            }
+            error "unknown model $model on line $number: $line"
+        }
+        if {[llength $nets] != 4} { error "device on line $number has [llength $nets] nets, expected 4: $line" }
+        lappend copy [expr {$kind eq "m" ? "X[string trimleft $line]" : $line}]
+        if {[string tolower $inside] ne [string tolower $top]} continue
+
+        # read the size
+        set size {}
+        foreach parameter $parameters {
+            lassign [split $parameter =] key value
+            set key [string tolower $key]
+            if {$key in {l w}} {
+                if {[catch {quantity $value} metres]} { error "device on line $number has a garbled $key: $line" }
+                dict set size $key [expr {$metres * 1e6}]
+            }
+        }
+        if {![dict exists $size l]} { error "device on line $number has no l: $line" }
+        lassign [dict get $models $model] class type
+        lassign $nets drain gate source bulk
+        lappend devices [dict create name [lindex $words 0] model $model class $class type $type \
+            drain $drain gate $gate source $source bulk $bulk l [dict get $size l] \
+            w [expr {[dict exists $size w] ? [dict get $size w] : ""}]]
+    }
+    if {$inside ne ""} { error "subcircuit $inside is not closed" }
+    if {![llength $devices]} { error "subcircuit $top holds no MOS device" }
+    return [list $devices [join $copy \n]\n]
+}
+
+# Map each port of CELL onto a bench node and return the connection:
+# the node list in port order and every node's role and level.
+proc stress::connect {cell ports} {
+    variable cells
+    if {![dict exists $cells $cell]} { error "unknown cell $cell, the bench knows [join [dict keys $cells] {, }]" }
+    set table [dict get $cells $cell]
+    set upper {}
+    foreach port $ports { lappend upper [string toupper $port] }
+    foreach port [dict keys $table] {
+        if {$port ni $upper} { error "cell $cell has no port $port" }
+    }
+    set nodes {}
+    set roles {}
+    foreach port $upper {
+        if {![dict exists $table $port]} { error "unknown port $port of cell $cell" }
+        set role [dict get $table $port]
+        set node [expr {[lindex $role 0] eq "ground" ? 0 : [string tolower $port]}]
+        if {$node in $nodes} { error "port $port of cell $cell appears twice" }
+        lappend nodes $node
+        dict set roles $node $role
+    }
+    foreach role {input output} {
+        set count 0
+        dict for {node entry} $roles { if {[lindex $entry 0] eq $role} { incr count } }
+        if {$count != 1} { error "cell $cell has $count ports of kind $role, expected one" }
+    }
+    return [dict create nodes $nodes roles $roles]
+}
+
+# Resolve the level of every driven node from the corner's settings.
+proc stress::levels {roles} {
+    set levels {}
+    dict for {node role} $roles {
+        lassign $role kind name
+        if {$kind in {input supply}} { dict set levels $node [voltage $name] }
+    }
+    dict for {node role} $roles {
+        lassign $role kind name
+        if {$kind eq "half"} {
+            set other [string tolower $name]
+            if {![dict exists $levels $other]} { error "port [string toupper $node] follows $name, which has no level" }
+            dict set levels $node [expr {[dict get $levels $other] / 2.0}]
+        }
+    }
+    return $levels
+}
+
+proc stress::node {roles role} {
+    dict for {node entry} $roles {
+        if {[lindex $entry 0] eq $role} { return $node }
+    }
+    return ""
+}
+
+# Return the vector expression of NET inside INSTANCE.
+proc stress::probe {net instance ports nodes} {
+    set index [lsearch -exact $ports [string tolower $net]]
+    if {$index >= 0} {
+        set node [lindex $nodes $index]
+        return [expr {$node eq "0" ? 0 : "v($node)"}]
+    }
+    return "v([string tolower $instance].[string tolower $net])"
+}
+
+# Return the ngspice expression of PLUS minus MINUS, or "" when it is zero.
+proc stress::difference {plus minus} {
+    if {$plus eq $minus} { return "" }
+    if {$minus eq "0"} { return $plus }
+    if {$plus eq "0"} { return "-$minus" }
+    return "$plus - $minus"
+}
+
+# Return each pair of a device as {pair expression}, with "" for a pair
+# whose two terminals are one net.
+proc stress::expressions {device} {
+    dict with device {}
+    set terms [dict create d $drain_probe g $gate_probe s $source_probe b $bulk_probe]
+    set result {}
+    foreach {pair plus minus} {gs g s gd g d ds d s} {
+        set text [difference [dict get $terms $plus] [dict get $terms $minus]]
+        lappend result $pair [expr {$text eq "" ? "" : "abs($text)"}]
+    }
+
+    # accumulation and reverse junctions have a sign
+    if {$type eq "n"} {
+        set signed {gb b g db d b sb s b}
+    } else {
+        set signed {gb g b db b d sb b s}
+    }
+    foreach {pair plus minus} $signed {
+        lappend result $pair [difference [dict get $terms $plus] [dict get $terms $minus]]
+    }
+    return $result
+}
+
+# Add the probes of each device's terminals.
+proc stress::attach {devices instance cell ports nodes} {
+    set lower {}
+    foreach port $ports { lappend lower [string tolower $port] }
+    set result {}
+    foreach device $devices {
+        dict set device instance $instance
+        dict set device cell $cell
+        foreach terminal {drain gate source bulk} {
+            dict set device ${terminal}_probe [probe [dict get $device $terminal] $instance $lower $nodes]
+        }
+        lappend result $device
+    }
+    return $result
+}
+
+# Return the control lines that measure every pair of every device.
+proc stress::measures {devices} {
+    set lines {}
+    set saved {}
+    set index 0
+    foreach device $devices {
+        foreach {pair expression} [expressions $device] {
+            if {$expression eq ""} continue
+            foreach probe [regexp -all -inline {v\([^)]*\)} $expression] {
+                if {$probe ni $saved} { lappend saved $probe }
+            }
+            lappend lines "let pair_${index}_$pair = $expression" \
+                "meas tran stress_${index}_$pair max pair_${index}_$pair" \
+                "unlet pair_${index}_$pair"
+        }
+        incr index
+    }
+    return [list $saved $lines]
+}
+
+# Place the two input edges of a transient case and its time step.
+proc stress::timing {slew load} {
+    variable longest_step
+    variable steps_per_ramp
+    set timing [delay::timing $slew $load]
+    dict set timing step [expr {min($longest_step, [dict get $timing ramp] / $steps_per_ramp)}]
+    return $timing
+}
+
+# Return the source lines of the fixed supplies.
+proc stress::supplies {roles levels} {
+    set lines {}
+    dict for {node role} $roles {
+        if {[lindex $role 0] in {supply half}} {
+            lappend lines "V[string toupper $node] $node 0 [dict get $levels $node]"
+        }
+    }
+    return $lines
+}
+
+proc stress::deck {title includes instances sources saved measures timing extra} {
+    dict with timing {}
+    set lines [list "* $title"]
+    foreach path $includes { lappend lines ".include \"$path\"" }
+    set lines [concat $lines $instances $sources [list \
+        ".control" \
+        "set num_threads=1" \
+        "set rndseed=$stress::seed" \
+        "save $saved" \
+        [format "tran %.6g %.6g 0 %.6g" $step $stop $step]] $measures $extra [list ".endc" ".end"]]
+    return [join $lines \n]\n
+}
+
+# Return the transient deck of case NAME.
+proc stress::transient_deck {cell header copy connection levels slew load saved measures} {
+    set roles [dict get $connection roles]
+    set input [node $roles input]
+    set output [node $roles output]
+    set high [dict get $levels $input]
+    set timing [timing $slew $load]
+    dict with timing {}
+    set sources [concat [supplies $roles $levels] [list \
+        [format "VINPUT %s 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" $input \
+            $rise [expr {$rise + $ramp}] $high $fall $high [expr {$fall + $ramp}]] \
+        [format "CLOAD %s 0 %.6g" $output $load]]]
+    set extra [list \
+        [format "meas tran stress_output_first find v(%s) at=%.6g" $output $fall] \
+        [format "meas tran stress_output_second find v(%s) at=%.6g" $output [expr {$stop - $step}]]]
+    lappend saved "v($output)"
+    return [deck "stress bench $cell, [format %.4g [expr {$slew * 1e12}]] ps, [format %.4g [expr {$load * 1e15}]] fF" \
+        [list $header $copy] [list "XDUT [dict get $connection nodes] $cell"] $sources \
+        [lsort -unique $saved] $measures $timing $extra]
+}
+
+# Place the power-up ramp, the bias connection and the input toggle.
+proc stress::ramp_timing {} {
+    variable ramp_lead
+    variable ramp_time
+    variable ramp_toggle
+    variable ramp_bias_delay
+    variable ramp_pulse
+    variable ramp_slew
+    variable ramp_step
+    variable ramp_settled
+    set up [expr {$ramp_lead + $ramp_time}]
+    set rise [expr {$up + $ramp_toggle}]
+    set fall [expr {$rise + $ramp_pulse}]
+    return [dict create up $up settled [expr {$ramp_lead + $ramp_settled * $ramp_time}] \
+        connect [expr {$up + $ramp_bias_delay}] rise $rise fall $fall \
+        ramp [expr {$ramp_slew / 0.6}] stop [expr {$fall + $ramp_pulse}] step $ramp_step]
+}
+
+# Return the power-up deck of case NAME with the cell and the clamp.
+proc stress::ramp_deck {name cell clamp header copies connection clamp_nodes levels saved measures} {
+    variable ramp_lead
+    variable ramp_switch
+    variable ramp_load
+    set roles [dict get $connection roles]
+    set input [node $roles input]
+    set output [node $roles output]
+    set bias [node $roles half]
+    set supply [string tolower [lindex [dict get $roles $bias] 1]]
+    set timing [ramp_timing]
+    dict with timing {}
+
+    # ramp the bias port's supply and hold the others
+    set top [dict get $levels $supply]
+    set half [dict get $levels $bias]
+    set sources {}
+    dict for {node role} $roles {
+        if {[lindex $role 0] eq "supply" && $node ne $supply} {
+            lappend sources "V[string toupper $node] $node 0 [dict get $levels $node]"
+        }
+    }
+    lappend sources [format "V%s %s 0 pwl(0 0 %.6g 0 %.6g %g)" [string toupper $supply] $supply \
+        $ramp_lead $up $top]
+    switch -- $name {
+        together {
+            lappend sources [format "V%s %s 0 pwl(0 0 %.6g 0 %.6g %g)" [string toupper $bias] $bias \
+                $ramp_lead $up $half]
+        }
+        late {
+            # The bias generator settles behind its output switch and connects
+            # at its final level. A source that holds VBIAS near 0 V while VDD
+            # is up would overpower any clamp, so the user guide rules it out.
+            lappend sources \
+                [format "VBIASSOURCE biassource 0 pwl(0 0 %.6g 0 %.6g %g)" $ramp_lead $up $half] \
+                [format "VBIASSWITCH biasswitch 0 pwl(0 0 %.6g 0 %.6g 1)" $connect [expr {$connect + 1e-9}]] \
+                "SBIAS $bias biassource biasswitch 0 biasswitch" \
+                ".model biasswitch sw vt=0.5 vh=0 $ramp_switch"
+        }
+        floating {}
+        default { error "unknown ramp case $name" }
+    }
+    # Integrate with Gear, because the trapezoidal rule stopped on a too small
+    # time step at the input toggle with VBIAS floating and 0.5 ns steps
+    lappend sources \
+        [format "VINPUT %s 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" $input \
+            $rise [expr {$rise + $ramp}] [dict get $levels $input] $fall [dict get $levels $input] \
+            [expr {$fall + $ramp}]] \
+        [format "CLOAD %s 0 %.6g" $output $ramp_load] \
+        ".option method=gear"
+    set extra [list \
+        [format "meas tran stress_bias_low min v(%s) from=%.6g to=%.6g" $bias $settled $stop] \
+        [format "meas tran stress_bias_high max v(%s) from=%.6g to=%.6g" $bias $settled $stop]]
+    lappend saved "v($bias)"
+    return [deck "stress bench $cell with $clamp, power-up with bias $name" [concat [list $header] $copies] \
+        [list "XDUT [dict get $connection nodes] $cell" "XCLAMP $clamp_nodes $clamp"] \
+        $sources [lsort -unique $saved] $measures $timing $extra]
+}
+
+# Read the measurements of one run as {name {value time}}.
+proc stress::results {log} {
+    set found {}
+    foreach line [split $log \n] {
+        if {![regexp {^(stress_[A-Za-z0-9_]+)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?\s*$} $line -> name value time]} continue
+        if {![regexp $bench::number $value]} { error "measurement $name is not a number: '$value'" }
+        if {$time ne "" && ![regexp $bench::number $time]} { error "time of $name is not a number: '$time'" }
+        if {[dict exists $found $name]} { error "measurement $name is printed twice" }
+        dict set found $name [list $value $time]
+    }
+    return $found
+}
+
+# Return every measurement of a case as a record {device pair case value time}.
+proc stress::collect {found devices case} {
+    set records {}
+    set index 0
+    foreach device $devices {
+        foreach {pair expression} [expressions $device] {
+            if {$expression eq ""} {
+                lappend records [list $index $pair $case 0.0 ""]
+                continue
+            }
+            set key stress_${index}_$pair
+            if {![dict exists $found $key]} {
+                error "device [dict get $device name] of [dict get $device cell] has no $pair result in case $case"
+            }
+            lassign [dict get $found $key] value time
+            if {$time eq ""} { error "measurement $key has no time" }
+            lappend records [list $index $pair $case $value $time]
+        }
+        incr index
+    }
+    return $records
+}
+
+# Keep the largest value of each device and pair over every case.
+proc stress::reduce {records} {
+    set worst {}
+    foreach record $records {
+        lassign $record device pair case value time
+        if {![dict exists $worst $device $pair] || $value > [lindex [dict get $worst $device $pair] 0]} {
+            dict set worst $device $pair [list $value $time $case]
+        }
+    }
+    return $worst
+}
+
+# Tell whether VALUE exceeds LIMIT.
+proc stress::over {value limit} {
+    return [expr {$value > $limit}]
+}
+
+# Tell whether a device is short for its type.
+proc stress::short {type length} {
+    variable short_length
+    return [expr {round($length * 1000.0) < round([dict get $short_length $type] * 1000.0)}]
+}
+
+# Tell whether a device breaks the short-device rule: an sg13_hv device
+# below the rated length whose worst pair exceeds the limit.
+proc stress::short_over {class type length worst} {
+    variable short_limit
+    return [expr {$class eq "hv" && [short $type $length] && [over $worst $short_limit]}]
+}
+
+# Return a device's worst gate pair, drain-source and junction.
+proc stress::device_worst {pairs} {
+    variable gate_pairs
+    variable junction_pairs
+    set gate 0.0
+    foreach pair $gate_pairs { set gate [expr {max($gate, [lindex [dict get $pairs $pair] 0])}] }
+    set junction 0.0
+    foreach pair $junction_pairs { set junction [expr {max($junction, [lindex [dict get $pairs $pair] 0])}] }
+    return [list $gate [lindex [dict get $pairs ds] 0] $junction]
+}
+
+# Reduce the worst pairs of every device to the printed figures.
+proc stress::figures {devices worst} {
+    set classes {}
+    foreach device $devices { dict set classes [dict get $device class] 1 }
+    set lv {gs 0.0 gd 0.0 ds 0.0 gb 0.0}
+    set hv_gate 0.0
+    set hv_drain 0.0
+    set junction 0.0
+    set short 0
+    set index 0
+    foreach device $devices {
+        set pairs [dict get $worst $index]
+        lassign [device_worst $pairs] gate drain reverse
+        set junction [expr {max($junction, $reverse)}]
+        if {[dict get $device class] eq "lv"} {
+            foreach pair {gs gd ds gb} {
+                dict set lv $pair [expr {max([dict get $lv $pair], [lindex [dict get $pairs $pair] 0])}]
+            }
+        } else {
+            set hv_gate [expr {max($hv_gate, $gate)}]
+            set hv_drain [expr {max($hv_drain, $drain)}]
+            if {[short_over hv [dict get $device type] [dict get $device l] [expr {max($gate, $drain)}]]} {
+                incr short
+            }
+        }
+        incr index
+    }
+    set result {}
+    if {[dict exists $classes lv]} {
+        lappend result lv_worst_v [tcl::mathfunc::max {*}[dict values $lv]]
+        foreach pair {gs gd ds gb} { lappend result lv_${pair}_v [dict get $lv $pair] }
+    }
+    if {[dict exists $classes hv]} {
+        lappend result hv_gate_v $hv_gate hv_ds_v $hv_drain
+    }
+    lappend result junction_v $junction
+    if {[dict exists $classes hv]} { lappend result hv_short_over $short }
+    return $result
+}
+
+# Return the names of the short sg13_hv devices over the limit, with their worst.
+proc stress::offenders {devices worst} {
+    set result {}
+    set index 0
+    foreach device $devices {
+        lassign [device_worst [dict get $worst $index]] gate drain
+        set value [expr {max($gate, $drain)}]
+        if {[short_over [dict get $device class] [dict get $device type] [dict get $device l] $value]} {
+            lappend result $index $value
+        }
+        incr index
+    }
+    return $result
+}
+
+proc stress::length_text {value} {
+    if {$value eq ""} { return - }
+    return [format %.3f $value]
+}
+
+proc stress::table {title devices records offenders} {
+    variable short_limit
+    variable pairs
+
+    # order the rows by device, pair and case, relying on a stable sort
+    set ranked {}
+    foreach record $records {
+        lappend ranked [linsert $record end [lsearch -exact $pairs [lindex $record 1]]]
+    }
+    set ranked [lsort -integer -index 0 [lsort -integer -index end $ranked]]
+    set lines [list \
+        "* $title" \
+        "* Generated by bench/stress.tcl. Values are the largest over each case, in volts, at the time in ns." \
+        "* Gate-bulk counts accumulation only: bulk minus gate for nMOS, gate minus bulk for pMOS. A gate-bulk voltage with the channel inverted is not counted, because the channel then shields the oxide, and a negative value means that the gate never accumulated." \
+        "* Drain-bulk and source-bulk are reverse junction voltages: drain or source minus bulk for nMOS, bulk minus drain or source for pMOS." \
+        [format "%-24s %-14s %8s %8s %-4s %-14s %9s %10s %s" device model l_um w_um pair case value_v time_ns note]]
+    foreach record $ranked {
+        lassign $record index pair case value time
+        set device [lindex $devices $index]
+        set notes {}
+        if {[dict exists $offenders $index]} { lappend notes short_over }
+        if {$time eq ""} {
+            set time -
+            lappend notes "one net"
+        } else {
+            set time [format %.4f [expr {$time * 1e9}]]
+        }
+        lappend lines [string trimright [format "%-24s %-14s %8s %8s %-4s %-14s %9.4f %10s %s" \
+            [dict get $device cell]/[dict get $device name] [dict get $device model] \
+            [length_text [dict get $device l]] [length_text [dict get $device w]] \
+            $pair $case $value $time [join $notes {, }]]]
+    }
+    dict for {index value} $offenders {
+        set device [lindex $devices $index]
+        lappend lines [format "* short sg13_hv device over %.2f V: %s/%s, %s, l %.3f um, worst %.4f V" \
+            $short_limit [dict get $device cell] [dict get $device name] [dict get $device model] \
+            [dict get $device l] $value]
+    }
+    return [join $lines \n]\n
+}
+
+# Read the corner's seed.
+proc stress::read_seed {} {
+    variable seed
+    global env
+    if {[info exists env(SIGNOFF_SEED)] && [string trim $env(SIGNOFF_SEED)] ne ""} {
+        set seed [string trim $env(SIGNOFF_SEED)]
+        if {![string is integer -strict $seed]} { error "SIGNOFF_SEED is not an integer: $seed" }
+    }
+}
+
+# Read a netlist and return {cell ports devices copy}.
+proc stress::load {path} {
+    set text [read_text $path]
+    set cell [delay::top $text]
+    set ports [ports $text $cell]
+    lassign [devices $text $cell] devices copy
+    return [list $cell $ports $devices $copy]
+}
+
+proc stress::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run one deck and return its measurements and data rows.
+proc stress::run {folder name text} {
+    write [file join $folder $name.sp] $text
+    set log [simulate $folder $name.sp]
+    foreach pattern {{simulation\(s\) aborted} {Timestep too small} {singular matrix}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $log problem]} {
+            error "ngspice reported '[string trim $problem]', see [file join $folder $name.log]"
+        }
+    }
+    set rows ?
+    regexp {No\. of Data Rows\s*:\s*(\d+)} $log -> rows
+    return [list [results $log] $rows]
+}
+
+# Run the five transient cases and return their records.
+proc stress::transients {folder header cell connection levels devices} {
+    variable cases
+    set roles [dict get $connection roles]
+    lassign [measures $devices] saved lines
+    set records {}
+    foreach {name slew load} $cases {
+        set start [clock milliseconds]
+        set deck [transient_deck $cell $header [file join $folder stress_cell.spice] $connection $levels \
+            $slew $load $saved $lines]
+        lassign [run $folder stress_$name $deck] found rows
+        set records [concat $records [collect $found $devices $name]]
+
+        # show whether the output settled before each edge
+        set settled {}
+        foreach key {stress_output_first stress_output_second} {
+            if {![dict exists $found $key]} { error "measurement $key is missing in case $name" }
+            lappend settled [format %.3f [lindex [dict get $found $key] 0]]
+        }
+        puts [format "stress: case %s, %s points, output at %s V before the second edge and at the end, %.1f s" \
+            $name $rows [join $settled { and }] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    }
+    return $records
+}
+
+# Run the three power-up cases and return {records bias}, where bias holds
+# each case's least and greatest VBIAS and its own figures.
+proc stress::ramps {folder header cell clamp connection clamp_nodes levels devices} {
+    variable ramp_cases
+    lassign [measures $devices] saved lines
+    set copies [list [file join $folder stress_cell.spice] [file join $folder stress_clamp.spice]]
+    set records {}
+    set bias {}
+    foreach name $ramp_cases {
+        set start [clock milliseconds]
+        set deck [ramp_deck $name $cell $clamp $header $copies $connection $clamp_nodes $levels $saved $lines]
+        lassign [run $folder stress_$name $deck] found rows
+        set case_records [collect $found $devices $name]
+        set records [concat $records $case_records]
+        foreach key {stress_bias_low stress_bias_high} {
+            if {![dict exists $found $key]} { error "measurement $key is missing in case $name" }
+        }
+        set low [lindex [dict get $found stress_bias_low] 0]
+        set high [lindex [dict get $found stress_bias_high] 0]
+        dict set bias $name [list $low $high [figures $devices [reduce $case_records]]]
+        puts [format "stress: case %s, %s points, VBIAS from %.4f to %.4f V once VDD is up, %.1f s" \
+            $name $rows $low $high [expr {([clock milliseconds] - $start) / 1000.0}]]
+    }
+    return [list $records $bias]
+}
+
+# Connect the clamp's ports onto the cell's supply nodes.
+proc stress::clamp_nodes {clamp clamp_ports cell ports connection} {
+    set nodes [dict get $connection nodes]
+    set roles [dict get $connection roles]
+    set result {}
+    foreach port $clamp_ports {
+        set index [lsearch -exact -nocase $ports $port]
+        if {$index < 0 || [lindex [dict get $roles [lindex $nodes $index]] 0] in {input output}} {
+            error "port $port of clamp $clamp is not a supply of $cell"
+        }
+        lappend result [lindex $nodes $index]
+    }
+    return $result
+}
+
+# Print the summary of the sg13_hv devices, the short ones on stderr too.
+proc stress::summary {devices worst offenders} {
+    variable short_limit
+    set index 0
+    foreach device $devices {
+        if {[dict get $device class] eq "hv"} {
+            lassign [device_worst [dict get $worst $index]] gate drain
+            puts [format "stress: %s/%s %s l %.3f um: gate %.4f V, drain-source %.4f V%s" \
+                [dict get $device cell] [dict get $device name] [dict get $device model] [dict get $device l] \
+                $gate $drain [expr {[dict exists $offenders $index] ? ", short and over $short_limit V" : ""}]]
+        }
+        incr index
+    }
+    dict for {index value} $offenders {
+        set device [lindex $devices $index]
+        puts stderr [format "stress: short device %s/%s (%s, l %.3f um) reaches %.4f V, over %.2f V" \
+            [dict get $device cell] [dict get $device name] [dict get $device model] [dict get $device l] \
+            $value $short_limit]
+    }
+}
+
+proc stress::main {arguments} {
+    global env
+
+    # read the corner and the netlist
+    set options [options $arguments]
+    set ramps [dict get $options ramps]
+    set folder [setting SIGNOFF_DIR]
+    set header [file normalize [setting SIGNOFF_HEADER]]
+    read_text $header
+    set netlist [dict get $options netlist]
+    if {$netlist eq ""} { set netlist [setting SIGNOFF_NETLIST] }
+    set netlist [file normalize $netlist]
+    read_seed
+    lassign [load $netlist] cell ports devices copy
+    set connection [connect $cell $ports]
+    set levels [levels [dict get $connection roles]]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : "?"}]
+    set supplies {}
+    dict for {node level} $levels { lappend supplies "[string toupper $node] $level V" }
+    puts "stress: $cell at corner $corner, $temperature C, [join $supplies {, }], [llength $devices] devices"
+    file mkdir $folder
+    write [file join $folder stress_cell.spice] $copy
+    set devices [attach $devices xdut $cell $ports [dict get $connection nodes]]
+
+    # simulate
+    set started [clock milliseconds]
+    if {$ramps} {
+        if {[node [dict get $connection roles] half] eq ""} {
+            error "cell $cell has no bias port for the power-up cases"
+        }
+        set clamp_path [file normalize [dict get $options clamp]]
+        lassign [load $clamp_path] clamp clamp_ports clamp_devices clamp_copy
+        set clamp_nodes [clamp_nodes $clamp $clamp_ports $cell $ports $connection]
+        write [file join $folder stress_clamp.spice] $clamp_copy
+        puts "stress: clamp $clamp from $clamp_path, [llength $clamp_devices] devices"
+        set devices [concat $devices [attach $clamp_devices xclamp $clamp $clamp_ports $clamp_nodes]]
+        lassign [ramps $folder $header $cell $clamp $connection $clamp_nodes $levels $devices] records bias
+        set prefix ramp_
+    } else {
+        set records [transients $folder $header $cell $connection $levels $devices]
+        set prefix ""
+    }
+
+    # reduce and write the table
+    set worst [reduce $records]
+    set offenders [offenders $devices $worst]
+    set title "stress of $cell at corner $corner, $temperature C, [join $supplies {, }]"
+    if {$ramps} { append title ", power-up cases" }
+    set table [file join $folder stress_table.txt]
+    write $table [table $title $devices $records $offenders]
+    puts [format "stress: %d cases in %.1f s, table in %s" [expr {$ramps ? 3 : 5}] \
+        [expr {([clock milliseconds] - $started) / 1000.0}] $table]
+    summary $devices $worst $offenders
+
+    # print the figures
+    foreach {name value} [figures $devices $worst] {
+        puts "$prefix$name = [format [expr {$name eq "hv_short_over" ? {%d} : {%.4f}}] $value]"
+    }
+    if {$ramps} {
+        set lows {}
+        set highs {}
+        dict for {name entry} $bias {
+            lappend lows [lindex $entry 0]
+            lappend highs [lindex $entry 1]
+        }
+        set low [tcl::mathfunc::min {*}$lows]
+        set high [tcl::mathfunc::max {*}$highs]
+        set roles [dict get $connection roles]
+        set top [dict get $levels [string tolower [lindex [dict get $roles [node $roles half]] 1]]]
+        puts [format "ramp_vbias_low_v = %.4f" $low]
+        puts [format "ramp_vbias_high_v = %.4f" $high]
+        puts [format "ramp_vbias_window_v = %.4f" [expr {max($top - $low, $high)}]]
+        dict for {name entry} $bias {
+            lassign $entry low high figures
+            if {[dict exists $figures lv_worst_v]} {
+                puts [format "ramp_%s_lv_worst_v = %.4f" $name [dict get $figures lv_worst_v]]
+            }
+            puts [format "ramp_%s_vbias_low_v = %.4f" $name $low]
+            puts [format "ramp_%s_vbias_high_v = %.4f" $name $high]
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {stress::main $argv} message]} {
+        stress::fail $message
+    }
+}

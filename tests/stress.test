@@ -1,0 +1,500 @@
+# Device stress bench
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set bench [file join $root bench stress.tcl]
+set work [file join $root build tests stress]
+source [file join $root bench results.tcl]
+source $bench
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run the bench at the typical corner in its own folder and return {status stdout stderr}.
+proc run_bench {name netlist {arguments {}} {changes {}} {path ""}} {
+    global env bench work
+    set folder [file join $work $name]
+    set pdk [file join $env(PDK_ROOT) ihp-sg13g2]
+    set header [results::prepare $folder typ $pdk]
+    set settings [results::environment [file tail [file rootname $netlist]] typ $netlist $folder $header $pdk]
+    set settings [dict merge $settings {SIGNOFF_VDD24 2.40 SIGNOFF_VBIAS 1.20} $changes]
+    if {$path ne ""} { dict set settings PATH $path:$env(PATH) }
+
+    # set the variables one by one, because unsetting the whole env array unlinks it
+    set saved {}
+    foreach key [concat [dict keys $settings] SPICE_USERINIT_DIR] {
+        if {[info exists env($key)]} { dict set saved $key $env($key) }
+    }
+    unset -nocomplain env(SPICE_USERINIT_DIR)
+    foreach {key value} $settings { set env($key) $value }
+    set status [catch {exec tclsh $bench {*}$arguments 2> [file join $folder stderr.txt]} output]
+    foreach key [concat [dict keys $settings] SPICE_USERINIT_DIR] {
+        if {[dict exists $saved $key]} {
+            set env($key) [dict get $saved $key]
+        } else {
+            unset -nocomplain env($key)
+        }
+    }
+    return [list $status $output [string trim [read_text [file join $folder stderr.txt]]]]
+}
+
+# Write an ngspice stand-in that prints CASE and exits with CODE.
+proc fake_ngspice {name case code} {
+    global work
+    set folder [file join $work fake $name]
+    set script "#!/bin/sh\n"
+    if {$case ne ""} { append script "cat '$case'\n" }
+    append script "exit $code\n"
+    write_text [file join $folder ngspice] $script
+    file attributes [file join $folder ngspice] -permissions 0755
+    return $folder
+}
+
+# Return the figures printed as "name = value".
+proc printed {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set found $name $value }
+    }
+    return $found
+}
+
+# Return the value of one row of a stress table.
+proc table_value {path device pair case} {
+    foreach line [split [read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $device && [lindex $words 4] eq $pair && [lindex $words 5] eq $case} {
+            return [lindex $words 6]
+        }
+    }
+    error "no row for $device $pair $case in $path"
+}
+
+# Made-up worst pairs of one device as {pair {value time case}}.
+proc pairs {gs gd ds gb {db 0.0} {sb 0.0}} {
+    set result {}
+    foreach pair {gs gd ds gb db sb} {
+        lappend result $pair [list [set $pair] 1e-9 50ps_10fF]
+    }
+    return $result
+}
+
+proc device {name model l} {
+    lassign [dict get $stress::models $model] class type
+    return [dict create name $name model $model class $class type $type l $l w 1.0 cell plest_test_1]
+}
+
+set netlist [file join $root build extracted plest_lsdn12_1.spice]
+
+# read netlists
+test stress-quantity {SPICE numbers are read with their scale} -body {
+    lmap word {0.13u 600.00n 1.5e-7 2MEG 10} { format %.4g [stress::quantity $word] }
+} -result {1.3e-07 6e-07 1.5e-07 2e+06 10}
+
+test stress-quantity-garbled {a length with a stray unit fails} -body {
+    stress::quantity 0.13um
+} -returnCodes error -result {'0.13um' is not a number}
+
+test stress-devices-forms {extracted, schematic and CDL device lines are read} -body {
+    set text [join {
+        ".subckt part A Y VDD VSS"
+        "*.PININFO A:I Y:O VDD:B VSS:B"
+        "X0 Y inner VDD VDD sg13_lv_pmos ad=0.238p pd=2.08u as=0.238p ps=2.08u w=0.7u l=0.13u pre_layout=0"
+        "XMN0 inner A VSS VSS sg13_hv_nmos m=1 w=400.00n l=600.00n ng=1"
+        "MP0 inner A VDD VDD sg13_hv_pmos m=1 w=2.400u"
+        "+ l=500.00n ng=4"
+        "Cw0 A VDD 6.3546e-16"
+        "R1 inner Y 10"
+        ""
+        ".ends part"} \n]
+    lassign [stress::devices $text part] devices copy
+    set result {}
+    foreach device $devices {
+        dict with device {}
+        lappend result [list $name $model $drain $gate $source $bulk [format %.3f $l] [format %.3f $w]]
+    }
+    list $result [lindex [split $copy \n] 4]
+} -result {{{X0 sg13_lv_pmos Y inner VDD VDD 0.130 0.700} {XMN0 sg13_hv_nmos inner A VSS VSS 0.600 0.400} {MP0 sg13_hv_pmos inner A VDD VDD 0.500 2.400}} {XMP0 inner A VDD VDD sg13_hv_pmos m=1 w=2.400u  l=500.00n ng=4}}
+
+test stress-devices-garbled {a garbled device line fails with its number} -body {
+    stress::devices [read_text [file join $cases stress_garbled.spice]] plest_lsdn12_1
+} -returnCodes error -result {unparsed line 4: XP0 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u stray}
+
+test stress-devices-nokit {a device of an unknown model fails} -body {
+    stress::devices [read_text [file join $cases stress_nokit.spice]] plest_lsdn12_1
+} -returnCodes error -result {unknown model nokit_nmos on line 3: XN0 Y A VSS VSS nokit_nmos w=0.5u l=0.13u}
+
+test stress-devices-diode {a diode line fails as unparsed} -body {
+    stress::devices ".subckt part A VSS\nD0 A VSS dantenna\nX0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n" part
+} -returnCodes error -result {unparsed line 2: D0 A VSS dantenna}
+
+test stress-devices-length {a device without l fails} -body {
+    stress::devices ".subckt part A VSS\nX0 A A VSS VSS sg13_lv_nmos w=1u\n.ends\n" part
+} -returnCodes error -result {device on line 2 has no l: X0 A A VSS VSS sg13_lv_nmos w=1u}
+
+test stress-devices-nets {a device with three nets fails} -body {
+    stress::devices ".subckt part A VSS\nX0 A A VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n" part
+} -returnCodes error -result {device on line 2 has 3 nets, expected 4: X0 A A VSS sg13_lv_nmos w=1u l=0.13u}
+
+test stress-devices-none {a netlist without a MOS device fails} -body {
+    stress::devices ".subckt part A VSS\nC0 A VSS 1f\n.ends\n" part
+} -returnCodes error -result {subcircuit part holds no MOS device}
+
+test stress-devices-hierarchy {a subcircuit instance fails} -body {
+    stress::devices ".subckt inner A VSS\nX0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt part A VSS\nX1 A VSS inner\n.ends\n" part
+} -returnCodes error -result {line 5 instantiates subcircuit inner, but the netlist must be flat: X1 A VSS inner}
+
+test stress-devices-outside {a device outside every subcircuit fails} -body {
+    stress::devices "X0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n" part
+} -returnCodes error -result {line 1 lies outside a subcircuit: X0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u}
+
+test stress-devices-open {a subcircuit without .ends fails} -body {
+    stress::devices ".subckt part A VSS\nX0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n" part
+} -returnCodes error -result {subcircuit part is not closed}
+
+test stress-top-two {a second top subcircuit fails} -body {
+    delay::top ".subckt one A VSS\n.ends\n.subckt two A VSS\n.ends\n"
+} -returnCodes error -result {the netlist holds 2 top-level subcircuits (one, two), expected one}
+
+# connect cells
+test stress-connect-down {the down-shifter's ports map onto bench nodes} -body {
+    stress::connect plest_lsdn12_1 {A Y VDD VSS}
+} -result {nodes {a y vdd 0} roles {a {input SIGNOFF_VDDH} y output vdd {supply SIGNOFF_VDD} 0 ground}}
+
+test stress-connect-ladder {the ladder's bias follows half of its supply} -body {
+    set connection [stress::connect plest_lsup24_1 {A Y VDD VBIAS VSS}]
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_VDD) 1.20
+    set env(SIGNOFF_VDD24) 2.64
+    set levels [stress::levels [dict get $connection roles]]
+    array unset env SIGNOFF_*
+    array set env $saved
+    list [dict get $connection nodes] $levels
+} -result {{a y vdd vbias 0} {a 1.20 vdd 2.64 vbias 1.32}}
+
+test stress-connect-cell {an unknown cell fails} -body {
+    stress::connect nokit_inv_1 {A Y VDD VSS}
+} -returnCodes error -result {unknown cell nokit_inv_1, the bench knows plest_lsdn12_1, plest_lsup24_1}
+
+test stress-connect-port {an unknown port fails} -body {
+    stress::connect plest_lsdn12_1 {A ISO Y VDD VSS}
+} -returnCodes error -result {unknown port ISO of cell plest_lsdn12_1}
+
+test stress-connect-missing {a port of the table that the cell lacks fails} -body {
+    stress::connect plest_lsup24_1 {A Y VDD VSS}
+} -returnCodes error -result {cell plest_lsup24_1 has no port VBIAS}
+
+test stress-expressions {the pairs of a pMOS with its source on a port and its drain inside} -body {
+    set device [lindex [stress::attach [list [dict create name X0 type p drain inner gate A source VDD bulk VDD]] \
+        xdut part {A Y VDD VSS} {a y vdd 0}] 0]
+    stress::expressions $device
+} -result {gs {abs(v(a) - v(vdd))} gd {abs(v(a) - v(xdut.inner))} ds {abs(v(xdut.inner) - v(vdd))} gb {v(a) - v(vdd)} db {v(vdd) - v(xdut.inner)} sb {}}
+
+test stress-expressions-ground {an nMOS on ground has no ground term} -body {
+    set device [lindex [stress::attach [list [dict create name X0 type n drain Y gate A source VSS bulk VSS]] \
+        xdut part {A Y VDD VSS} {a y vdd 0}] 0]
+    stress::expressions $device
+} -result {gs abs(v(a)) gd {abs(v(a) - v(y))} ds abs(v(y)) gb -v(a) db v(y) sb {}}
+
+# pick the worst
+test stress-reduce-later {the larger value is kept when it comes second} -body {
+    stress::reduce {{0 gs 50ps_10fF 1.20 1e-9} {0 gs 18.6ps_1fF 1.35 2e-9}}
+} -result {0 {gs {1.35 2e-9 18.6ps_1fF}}}
+
+test stress-reduce-earlier {the larger value is kept when it comes first} -body {
+    stress::reduce {{0 gs 18.6ps_1fF 1.35 2e-9} {0 gs 50ps_10fF 1.20 1e-9}}
+} -result {0 {gs {1.35 2e-9 18.6ps_1fF}}}
+
+test stress-reduce-negative {the least negative gate-bulk value is kept} -body {
+    stress::reduce {{1 gb 50ps_10fF -0.6 1e-9} {1 gb 2.5ns_1fF -0.2 3e-9} {1 gb 18.6ps_1fF -0.9 2e-9}}
+} -result {1 {gb {-0.2 3e-9 2.5ns_1fF}}}
+
+test stress-figures-order {the worst device is found in both orders} -body {
+    set devices [list [device XA sg13_lv_nmos 0.13] [device XB sg13_lv_nmos 0.13]]
+    set first [stress::figures $devices [list 0 [pairs 1.31 0.2 1.1 0.0] 1 [pairs 1.29 0.4 1.2 0.1]]]
+    set second [stress::figures $devices [list 0 [pairs 1.29 0.4 1.2 0.1] 1 [pairs 1.31 0.2 1.1 0.0]]]
+    list $first [expr {$first eq $second}]
+} -result {{lv_worst_v 1.31 lv_gs_v 1.31 lv_gd_v 0.4 lv_ds_v 1.2 lv_gb_v 0.1 junction_v 0.0} 1}
+
+test stress-figures-accumulation {a gate-bulk value that never accumulates counts as zero} -body {
+    set devices [list [device XA sg13_lv_nmos 0.13]]
+    dict get [stress::figures $devices [list 0 [pairs 0.5 0.5 0.5 -1.2]]] lv_gb_v
+} -result 0.0
+
+test stress-figures-junction {the worst reverse junction of any device is kept} -body {
+    set devices [list [device XA sg13_lv_nmos 0.13] [device XB sg13_hv_pmos 0.5]]
+    dict get [stress::figures $devices [list 0 [pairs 0.5 0.5 0.5 0.0 1.2 0.3] 1 [pairs 3.3 0.5 0.5 0.0 0.2 2.1]]] junction_v
+} -result 2.1
+
+test stress-figures-classes {a cell without sg13_hv devices prints no hv figure} -body {
+    dict keys [stress::figures [list [device XA sg13_lv_nmos 0.13]] [list 0 [pairs 1 1 1 0]]]
+} -result {lv_worst_v lv_gs_v lv_gd_v lv_ds_v lv_gb_v junction_v}
+
+test stress-figures-hv-only {a cell without sg13_lv devices prints no lv figure} -body {
+    stress::figures [list [device XA sg13_hv_nmos 0.6]] [list 0 [pairs 3.3 2.1 1.2 0]]
+} -result {hv_gate_v 3.3 hv_ds_v 1.2 junction_v 0.0 hv_short_over 0}
+
+# judge the short-device rule
+test stress-over-past {a value 1 mV past the limit is over} -body {
+    stress::over 1.651 1.65
+} -result 1
+
+test stress-over-inside {a value 1 mV inside the limit is not over} -body {
+    stress::over 1.649 1.65
+} -result 0
+
+test stress-short-over {a short sg13_hv nMOS at 1.33 V fails} -body {
+    stress::short_over hv n 0.45 1.33
+} -result 1
+
+test stress-short-inside {a short sg13_hv nMOS at 1.31 V passes} -body {
+    stress::short_over hv n 0.45 1.31
+} -result 0
+
+test stress-short-rated {an sg13_hv nMOS at 0.6 um and a pMOS at 0.5 um are not short} -body {
+    list [stress::short_over hv n 0.6 3.3] [stress::short_over hv p 0.5 3.3] [stress::short_over hv p 0.49 1.33]
+} -result {0 0 1}
+
+test stress-short-figure {a short device over 1.32 V is counted and one at 1.31 V is not} -body {
+    set devices [list [device XA sg13_hv_nmos 0.45] [device XB sg13_hv_pmos 0.45] [device XC sg13_hv_nmos 0.6]]
+    set worst [list 0 [pairs 1.33 0.2 1.1 0.0] 1 [pairs 1.31 0.2 1.1 0.0] 2 [pairs 3.3 2.1 1.2 0.0]]
+    list [dict get [stress::figures $devices $worst] hv_short_over] [stress::offenders $devices $worst]
+} -result {1 {0 1.33}}
+
+test stress-short-drain {a short device with 1.33 V only from drain to source is counted} -body {
+    set devices [list [device XA sg13_hv_nmos 0.45]]
+    dict get [stress::figures $devices [list 0 [pairs 1.2 1.2 1.33 0.0]]] hv_short_over
+} -result 1
+
+test stress-short-table {the table names a short device over 1.32 V} -body {
+    set devices [list [device XA sg13_hv_nmos 0.45] [device XB sg13_hv_nmos 0.6]]
+    set records {{0 ds 50ps_10fF 1.33 1e-9} {1 ds 50ps_10fF 3.3 1e-9} {0 gs 50ps_10fF 1.2 2e-9}}
+    set lines [split [string trim [stress::table title $devices $records {0 1.33}]] \n]
+    set rows {}
+    foreach line [lrange $lines 5 7] { lappend rows [regexp -all -inline {\S+} $line] }
+    list {*}$rows [lindex $lines end]
+} -result {{plest_test_1/XA sg13_hv_nmos 0.450 1.000 gs 50ps_10fF 1.2000 2.0000 short_over} {plest_test_1/XA sg13_hv_nmos 0.450 1.000 ds 50ps_10fF 1.3300 1.0000 short_over} {plest_test_1/XB sg13_hv_nmos 0.600 1.000 ds 50ps_10fF 3.3000 1.0000} {* short sg13_hv device over 1.32 V: plest_test_1/XA, sg13_hv_nmos, l 0.450 um, worst 1.3300 V}}
+
+# read ngspice output
+test stress-results {measurements are read with their times} -body {
+    set found [stress::results [read_text [file join $cases stress_run_good.txt]]]
+    list [dict get $found stress_1_gd] [dict get $found stress_output_second]
+} -result {{6.000000e-01 4.560000e-12} {0.000000e+00 {}}}
+
+test stress-results-nan {a measurement that is not a number fails} -body {
+    stress::results [read_text [file join $cases stress_run_nan.txt]]
+} -returnCodes error -result {measurement stress_1_ds is not a number: 'nan'}
+
+# run the bench on broken input
+test stress-run-garbled {a garbled netlist line fails the run} -body {
+    lassign [run_bench garbled $netlist [list -netlist [file join $cases stress_garbled.spice]]] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: unparsed line 4: XP0 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u stray}}
+
+test stress-run-nokit {an unknown model fails the run} -body {
+    lassign [run_bench nokit $netlist [list -netlist [file join $cases stress_nokit.spice]]] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: unknown model nokit_nmos on line 3: XN0 Y A VSS VSS nokit_nmos w=0.5u l=0.13u}}
+
+test stress-run-netlist {a missing netlist fails the run} -body {
+    lassign [run_bench netlist [file join $work absent.spice]] status output message
+    list $status [printed $output] $message
+} -match glob -result {1 {} {stress: cannot read */absent.spice}}
+
+test stress-run-header {a missing header fails the run} -body {
+    lassign [run_bench header $netlist {} [list SIGNOFF_HEADER [file join $work absent_header.spice]]] status output message
+    list $status [printed $output] $message
+} -match glob -result {1 {} {stress: cannot read */absent_header.spice}}
+
+test stress-run-unset {a missing input level fails the run} -body {
+    lassign [run_bench unset $netlist {} {SIGNOFF_VDDH ""}] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: SIGNOFF_VDDH is not set}}
+
+test stress-run-option {an unknown option fails the run} -body {
+    lassign [run_bench option $netlist {-ramp}] status output message
+    list $status $message
+} -result {1 {stress: unknown option -ramp, expected -netlist PATH, -ramps or -clamp PATH}}
+
+test stress-run-no-bias {the power-up cases on a cell without bias port fail} -body {
+    lassign [run_bench no_bias $netlist {-ramps}] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: cell plest_lsdn12_1 has no bias port for the power-up cases}}
+
+test stress-run-no-clamp {the power-up cases without the clamp's netlist fail} -body {
+    lassign [run_bench no_clamp [file join $cases stress_ladder.spice] \
+        [list -ramps -clamp [file join $work absent_clamp.spice]]] status output message
+    list $status [printed $output] $message
+} -match glob -result {1 {} {stress: cannot read */absent_clamp.spice}}
+
+# run the bench on broken simulator output
+set two [file join $cases stress_two_devices.spice]
+
+test stress-run-fake {the stand-in's good output gives figures} -body {
+    set folder [fake_ngspice good [file join $cases stress_run_good.txt] 0]
+    lassign [run_bench fake_good $two {} {} $folder] status output message
+    list $status [dict get [printed $output] lv_gd_v] $message
+} -result {0 0.6000 {}}
+
+test stress-run-crash {an ngspice that exits with an error fails the run} -body {
+    set folder [fake_ngspice crash [file join $cases stress_run_good.txt] 3]
+    lassign [run_bench crash $two {} {} $folder] status output message
+    list $status [printed $output] $message
+} -match glob -result {1 {} {stress: ngspice failed (*), see */stress_50ps_10fF.log}}
+
+test stress-run-missing {output without one measurement fails the run} -body {
+    set folder [fake_ngspice missing [file join $cases stress_run_missing.txt] 0]
+    lassign [run_bench missing $two {} {} $folder] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: device XHALF of plest_lsdn12_1 has no gd result in case 50ps_10fF}}
+
+test stress-run-error {an error line in the output fails the run} -body {
+    set folder [fake_ngspice error [file join $cases stress_run_error.txt] 0]
+    lassign [run_bench error $two {} {} $folder] status output message
+    list $status [printed $output] $message
+} -match glob -result {1 {} {stress: ngspice reported 'Error: no such vector pair_1_gs', see */stress_50ps_10fF.log}}
+
+test stress-run-silent {no ngspice output fails the run} -body {
+    set folder [fake_ngspice silent "" 0]
+    lassign [run_bench silent $two {} {} $folder] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: device XFULL of plest_lsdn12_1 has no gs result in case 50ps_10fF}}
+
+# simulate two devices in both orders
+set pairRuns {}
+foreach {name path} [list two $two swapped [file join $cases stress_two_devices_swapped.spice]] {
+    puts "stress: simulating [file tail $path]"
+    dict set pairRuns $name [run_bench $name $path]
+}
+
+test stress-two-devices {the larger gate-source and gate-drain voltages are picked in both orders} -body {
+    set result {}
+    foreach name {two swapped} {
+        lassign [dict get $pairRuns $name] status output message
+        set figures [printed $output]
+        lappend result $status [dict get $figures lv_gs_v] [dict get $figures lv_gd_v] $message
+    }
+    set result
+} -result {0 1.2000 0.6000 {} 0 1.2000 0.6000 {}}
+
+test stress-two-devices-table {the table holds both devices} -body {
+    set table [file join $work two stress_table.txt]
+    list [table_value $table plest_lsdn12_1/XFULL gs 50ps_10fF] [table_value $table plest_lsdn12_1/XHALF gs 50ps_10fF] \
+        [table_value $table plest_lsdn12_1/XHALF gd 2.5ns_300fF]
+} -result {1.2000 0.6000 0.6000}
+
+# check the extracted down-shifter against a plain deck
+puts "stress: simulating the extracted plest_lsdn12_1 at tt, 25 C"
+set started [clock milliseconds]
+lassign [run_bench extracted $netlist] status output message
+puts "stress: bench took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+set measured [printed $output]
+puts "stress: bench printed [join [lmap {name value} $measured {string cat $name { } $value}] {, }]"
+
+test stress-extracted {the bench gives every figure of the extracted netlist} -body {
+    list $status [dict keys $measured] $message
+} -result {0 {lv_worst_v lv_gs_v lv_gd_v lv_ds_v lv_gb_v hv_gate_v hv_ds_v junction_v hv_short_over} {}}
+
+test stress-extracted-table {the table has a row for every device, pair and case} -body {
+    set rows 0
+    foreach line [split [read_text [file join $work extracted stress_table.txt]] \n] {
+        if {[string match plest_lsdn12_1/* $line]} { incr rows }
+    }
+    set rows
+} -result [expr {7 * 6 * 5}]
+
+test stress-extracted-crosscheck {a plain deck's drain-source maximum of X1 agrees within 2 mV} -body {
+    if {![file exists $netlist]} { error "missing $netlist, run make cells liberty" }
+    set folder [file join $work crosscheck]
+    set header [results::prepare $folder typ [file join $env(PDK_ROOT) ihp-sg13g2]]
+
+    # drive 50 ps edges at 100 ps and 3.583 ns into 10 fF, as the bench does
+    write_text [file join $folder crosscheck.sp] [join [list \
+        "* cross-check of the stress bench" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        "XDUT a y vdd 0 plest_lsdn12_1" \
+        "VSUPPLY vdd 0 1.2" \
+        "VINPUT a 0 pwl(0 0 100p 0 183.333p 3.3 3.58333n 3.3 3.66667n 0)" \
+        "CLOAD y 0 10f" \
+        ".option num_threads=1" \
+        ".tran 2p 7.06667n 0 2p" \
+        ".meas tran x1_ds max par('abs(v(xdut.inverted))')" \
+        ".end"] \n]\n
+    set env(OMP_NUM_THREADS) 1
+    set env(PDK) ihp-sg13g2
+    set log [exec sh -c {cd "$1" && ngspice -b crosscheck.sp 2>&1} sh $folder]
+    if {![regexp -line {^x1_ds\s*=\s*(\S+)} $log -> deck]} { error "no x1_ds in the deck's output:\n$log" }
+    set table [table_value [file join $work extracted stress_table.txt] plest_lsdn12_1/X1 ds 50ps_10fF]
+    puts "stress: X1 drain-source at 50 ps and 10 fF, deck [format %.4f $deck] V, table $table V"
+    expr {abs($deck - $table) <= 0.002}
+} -result 1
+
+# run the power-up cases on the stand-in ladder and clamp
+puts "stress: simulating the power-up cases on the stand-in ladder and clamp"
+lassign [run_bench ramps [file join $cases stress_ladder.spice] \
+    [list -ramps -clamp [file join $cases stress_clamp.spice]]] status output message
+set ramps [printed $output]
+puts "stress: ramp_lv_worst_v [dict get [dict merge {ramp_lv_worst_v none} $ramps] ramp_lv_worst_v]"
+
+test stress-ramps {the power-up cases give figures} -body {
+    set names {}
+    foreach name {ramp_lv_worst_v ramp_vbias_low_v ramp_vbias_high_v} {
+        if {[dict exists $ramps $name] && [string is double -strict [dict get $ramps $name]]} { lappend names $name }
+    }
+    list $status $names $message
+} -result {0 {ramp_lv_worst_v ramp_vbias_low_v ramp_vbias_high_v} {}}
+
+test stress-ramps-devices {the power-up table holds the devices of both cells} -body {
+    set cells {}
+    foreach line [split [read_text [file join $work ramps stress_table.txt]] \n] {
+        if {[regexp {^(plest_\w+)/} $line -> cell]} { dict set cells $cell 1 }
+    }
+    lsort [dict keys $cells]
+} -result {plest_lsup24_1 plest_tapladder_1}
+
+test stress-ramps-bias {VBIAS stays between the rails once VDD is up} -body {
+    set low [dict get $ramps ramp_vbias_low_v]
+    set high [dict get $ramps ramp_vbias_high_v]
+    list [expr {$low >= 0.0 && $low <= $high}] [expr {$high <= 2.4}]
+} -result {1 1}
+
+
+# apply the bias fault to a copy of the ladder cell's sources and simulate its schematic
+set faulted [file join $work fault_tree]
+file delete -force $faulted
+file mkdir [file join $faulted cells plest_lsup24_1]
+foreach name {plest_lsup24_1.cdl plest_lsup24_1.tcl} {
+    file copy [file join $root cells plest_lsup24_1 $name] [file join $faulted cells plest_lsup24_1 $name]
+}
+puts "stress: applying tests/faults/bias_to_vss.patch to a copy"
+set patched [catch {exec patch -p1 -d $faulted -i [file join $root tests faults bias_to_vss.patch]} patch_output]
+puts "stress: simulating the faulted plest_lsup24_1 schematic at tt, 25 C"
+lassign [run_bench fault [file join $faulted cells plest_lsup24_1 plest_lsup24_1.cdl]] fault_status fault_output fault_message
+set fault_figures [printed $fault_output]
+
+test stress-fault-patch {the bias fault applies to the cell's sources} -body {
+    list $patched [regexp -all {(?m)^M\S* (\S+ ){0,3}VBIAS } [read_text [file join $faulted cells plest_lsup24_1 plest_lsup24_1.cdl]]]
+} -result {0 0}
+
+test stress-fault-figures {the faulted cell gives figures, and its worst device is over 1.65 V} -body {
+    list $fault_status [dict exists $fault_figures lv_worst_v] \
+        [expr {[dict exists $fault_figures lv_worst_v] && [dict get $fault_figures lv_worst_v] > 1.65}] $fault_message
+} -result {0 1 1 {}}
+
+cleanupTests
