@@ -109,3 +109,50 @@ proc ::plest::track {} {
     paint metal2 0 [expr {$centre - $half}] $width [expr {$centre + $half}]
     pin $name 0 [expr {$centre - $half}] $width [expr {$centre + $half}] inout power metal2
 }
+
+# Draw a row-end cell's tie columns around x = centre, between left and
+# right: a substrate tie up from VSS and an NWell tie down from VDD
+proc ::plest::tie_columns {centre left right} {
+    variable kind
+    set well [template::row $kind nwell_bottom]
+    set height $template::row_height
+    set size $template::contact_size
+    set enclosure [rule Cnt.c]
+    set pitch [expr {$size + [rule Cnt.b]}]
+    set metal [expr {$size / 2.0 + [rule M1.c1]}]
+
+    # Start each column's contacts one contact space from the strip's (Cnt.b)
+    set gap $height
+    for {set x $template::contact_offset} {$x < $right + $size} {set x [expr {$x + $template::contact_pitch}]} {
+        set gap [expr {min($gap, max($centre - $size / 2.0 - $x - $size, $x - $centre - $size / 2.0))}]
+    }
+    set rise [expr {sqrt(max(0.0, [rule Cnt.b] ** 2 - max(0.0, $gap) ** 2))}]
+    set first [expr {ceil(($size / 2.0 + $rise) / 0.005 - 1e-6) * 0.005}]
+
+    # Grow the substrate tie up to the NWell (NW.f) and below the pSD band (pSD.b)
+    set limit [expr {min($well - [rule NW.f], \
+        $template::psd_bottom - [rule pSD.b] - [rule magic.psd_tie])}]
+    set rows {}
+    for {set y $first} {$y + $size + $enclosure <= $limit + 1e-6} {set y [expr {$y + $pitch}]} {
+        lappend rows [snap $y]
+    }
+    set top [expr {[lindex $rows end] + $size + $enclosure}]
+    paint psubdiff $left 0 $right $top
+    foreach y $rows {
+        paint psc [expr {$centre - $size / 2.0}] $y [expr {$centre + $size / 2.0}] [expr {$y + $size}]
+    }
+    paint metal1 [expr {$centre - $metal}] 0 [expr {$centre + $metal}] [expr {$top - $enclosure}]
+
+    # Grow the NWell tie down to the NWell edge (NW.e)
+    set limit [expr {$well + [rule NW.e]}]
+    set rows {}
+    for {set y [expr {$height - $first - $size}]} {$y - $enclosure >= $limit - 1e-6} {set y [expr {$y - $pitch}]} {
+        lappend rows [snap $y]
+    }
+    set bottom [expr {[lindex $rows end] - $enclosure}]
+    paint nsubdiff $left $bottom $right $height
+    foreach y $rows {
+        paint nsc [expr {$centre - $size / 2.0}] $y [expr {$centre + $size / 2.0}] [expr {$y + $size}]
+    }
+    paint metal1 [expr {$centre - $metal}] [expr {$bottom + $enclosure}] [expr {$centre + $metal}] $height
+}
