@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
-LIBRARIES := plest_core
+LIBRARIES := plest_core plest_ladder
 
 .PHONY: all views check test signoff clean
 
@@ -10,6 +10,7 @@ all: views results
 
 include layout/layout.mk
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
+LADDER_GDS := $(LADDER_CELLS:%=build/gds/%.gds)
 include char/char.mk
 include bench/bench.mk
 
@@ -19,7 +20,9 @@ $(RESULTS_CELLS:%=build/extracted/%.spice): build/char/extracted.stamp
 # Copy the built views into the committed folders
 views: cells liberty
 	cp build/lef/plest_core.lef lef/plest_core.lef
+	cp build/lef/plest_ladder.lef lef/plest_ladder.lef
 	cp build/lib/plest_core_*.lib lib/
+	cp build/lib/plest_ladder_*.lib lib/
 	cp build/verilog/plest.v verilog/plest.v
 
 # Run the project's tests, then sign off every library

@@ -3,7 +3,8 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 
-RESULTS_CELLS := plest_lsdn12_1
+RESULTS_CELLS := plest_lsdn12_1 plest_lsup24_1
+RESULTS_LEF := lef/plest_core.lef lef/plest_ladder.lef
 RESULTS_KIT := sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4
 RESULTS_SOURCES := $(addprefix bench/,common.tcl delay.tcl results.tcl)
 
@@ -18,7 +19,8 @@ $(RESULTS_KIT:%=build/extracted/%.spice) &: signoff/plest_core.toml
 	$(SIGNOFF) extract signoff/plest_core.toml $(RESULTS_KIT)
 
 doc/results.md: $(RESULTS_CELLS:%=build/extracted/%.spice) $(RESULTS_KIT:%=build/extracted/%.spice) \
-		lef/plest_core.lef $(RESULTS_SOURCES)
+		$(RESULTS_LEF) $(RESULTS_SOURCES)
 	@start=$$(date +%s); \
-	  $(TCLSH) bench/results.tcl -cells "$(RESULTS_CELLS)" -kit "$(RESULTS_KIT)" -run "$(RESULTS_RUN)" -output $@; \
+	  $(TCLSH) bench/results.tcl -cells "$(RESULTS_CELLS)" -kit "$(RESULTS_KIT)" -lef "$(RESULTS_LEF)" \
+	    -run "$(RESULTS_RUN)" -output $@; \
 	  status=$$?; echo "results took $$(( $$(date +%s) - start )) s"; exit $$status

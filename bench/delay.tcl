@@ -5,8 +5,18 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace eval delay {
     namespace import ::bench::*
 
-    # Cells whose input swings to a periphery supply, by the corner variable
-    variable inputs {plest_lsdn12_1 SIGNOFF_VDDH}
+    # Input level and supplies of each cell, by the corner's variables. Each
+    # supply sits at a share of its variable, and cells not listed run on the
+    # core supply. A signed supply may deliver or sink current, as VBIAS does
+    # between the ladder's halves. The ladder's output takes over 4 ns to
+    # fall at ss, -40 C and a 1.944 V supply, so it settles for longer.
+    variable cells {
+        plest_lsdn12_1 {input SIGNOFF_VDDH supplies {VDD {variable SIGNOFF_VDD share 1}}}
+        plest_lsup24_1 {input SIGNOFF_VDD window 10e-9 supplies {
+            VDD {variable SIGNOFF_VDD24 share 1}
+            VBIAS {variable SIGNOFF_VDD24 share 0.5 signed 1}}}
+    }
+    variable core {input SIGNOFF_VDD supplies {VDD {variable SIGNOFF_VDD share 1}}}
 
     variable slew 50e-12
     variable load 10e-15
@@ -19,7 +29,6 @@ namespace eval delay {
 
     variable edge_figures {input_rise input_fall output_rise output_fall
         output_before output_between output_after}
-    variable leakage_figures {supply_low supply_high}
 }
 
 proc delay::fail {message} {
@@ -74,19 +83,47 @@ proc delay::top {text} {
     return [lindex $tops 0]
 }
 
+# Return the input level and supplies of a cell.
+proc delay::setup {cell} {
+    variable cells
+    variable core
+    if {[dict exists $cells $cell]} {
+        return [dict get $cells $cell]
+    }
+    return $core
+}
+
+# Return the voltage of each supply of a setup at the corner.
+proc delay::levels {setup} {
+    set result {}
+    dict for {port supply} [dict get $setup supplies] {
+        dict set result $port [expr {[voltage [dict get $supply variable]] * [dict get $supply share]}]
+    }
+    return $result
+}
+
+# Name the node and the source of a supply port.
+proc delay::node {port} {
+    return supply_[string tolower $port]
+}
+
 # Map each port onto a bench node.
-proc delay::connect {ports} {
+proc delay::connect {ports supplies} {
     set nodes {}
     foreach port $ports {
-        switch -- [string toupper $port] {
+        set name [string toupper $port]
+        if {$name in $supplies} {
+            lappend nodes [node $name]
+            continue
+        }
+        switch -- $name {
             A { lappend nodes input }
             X - Y { lappend nodes output }
-            VDD { lappend nodes supply }
             VSS { lappend nodes 0 }
             default { error "unexpected port $port" }
         }
     }
-    foreach needed {input output supply 0} {
+    foreach needed [concat input output [lmap supply $supplies {node $supply}] 0] {
         set count [llength [lsearch -all -exact $nodes $needed]]
         if {$count == 0} { error "port for node $needed is missing" }
         if {$count > 1} { error "$count ports map onto node $needed" }
@@ -95,15 +132,16 @@ proc delay::connect {ports} {
 }
 
 # Place the two input edges and the simulation steps.
-proc delay::timing {slew load} {
+proc delay::timing {slew load {base ""}} {
     variable lead
     variable window
     variable window_per_farad
     variable longest_step
+    if {$base eq ""} { set base $window }
 
     # stretch the 20% to 80% slew to the whole ramp
     set ramp [expr {$slew / 0.6}]
-    set settle [expr {$window + $window_per_farad * $load}]
+    set settle [expr {$base + $window_per_farad * $load}]
     set rise $lead
     set fall [expr {$rise + $ramp + $settle}]
     return [dict create ramp $ramp rise $rise fall $fall \
@@ -111,15 +149,36 @@ proc delay::timing {slew load} {
         step [expr {min($longest_step, $ramp / 50.0)}]]
 }
 
-proc delay::deck {cell header netlist nodes vdd vin slew load seed} {
-    set timing [timing $slew $load]
+# Name the figures that the deck echoes for a list of supplies.
+proc delay::names {supplies} {
+    variable edge_figures
+    set result $edge_figures
+    foreach supply $supplies {
+        set name [string tolower $supply]
+        lappend result charge_${name}_first charge_${name}_second supply_${name}_low supply_${name}_high
+    }
+    return $result
+}
+
+# Return the settling time of a cell's setup before its load's share.
+proc delay::settling {setup} {
+    variable window
+    return [expr {[dict exists $setup window] ? [dict get $setup window] : $window}]
+}
+
+proc delay::deck {cell header netlist nodes levels vin slew load seed} {
+    set timing [timing $slew $load [settling [setup $cell]]]
     dict with timing {}
+    set vout [dict get $levels VDD]
     set lines [list \
         "* delay bench $cell" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
-        "XDUT $nodes $cell" \
-        "VSUPPLY supply 0 $vdd" \
+        "XDUT $nodes $cell"]
+    dict for {port volts} $levels {
+        lappend lines "V[string toupper [node $port]] [node $port] 0 $volts"
+    }
+    lappend lines \
         [format "VINPUT input 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" \
             $rise [expr {$rise + $ramp}] $vin $fall $vin [expr {$fall + $ramp}]] \
         [format "CLOAD output 0 %.6g" $load] \
@@ -129,38 +188,58 @@ proc delay::deck {cell header netlist nodes vdd vin slew load seed} {
         [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
         "meas tran input_rise when v(input)=[expr {$vin / 2.0}] rise=1" \
         "meas tran input_fall when v(input)=[expr {$vin / 2.0}] fall=1" \
-        "meas tran output_rise when v(output)=[expr {$vdd / 2.0}] rise=1" \
-        "meas tran output_fall when v(output)=[expr {$vdd / 2.0}] fall=1" \
+        "meas tran output_rise when v(output)=[expr {$vout / 2.0}] rise=1" \
+        "meas tran output_fall when v(output)=[expr {$vout / 2.0}] fall=1" \
         [format "meas tran output_before find v(output) at=%.6g" [expr {$rise / 2.0}]] \
         [format "meas tran output_between find v(output) at=%.6g" $fall] \
-        [format "meas tran output_after find v(output) at=%.6g" $stop]]
+        [format "meas tran output_after find v(output) at=%.6g" [expr {$stop - $step}]]
 
-    # Echo the edges before the leakage sweep, which starts a new plot
-    # where the transient's measurements are out of reach.
-    foreach name $delay::edge_figures {
+    # Integrate each supply over the two windows, each from an input edge to the next
+    set figures $delay::edge_figures
+    foreach port [dict keys $levels] {
+        set name [string tolower $port]
+        set source V[string toupper [node $port]]
+        lappend lines \
+            [format "meas tran charge_%s_first integ i(%s) from=%.6g to=%.6g" $name $source $rise $fall] \
+            [format "meas tran charge_%s_second integ i(%s) from=%.6g to=%.6g" $name $source $fall $stop]
+        lappend figures charge_${name}_first charge_${name}_second
+    }
+
+    # Echo the transient's figures before the leakage sweep, which starts a
+    # new plot where its measurements are out of reach.
+    foreach name $figures {
         lappend lines "echo delay_figure $name = \$&$name"
     }
-    lappend lines \
-        "dc VINPUT 0 $vin $vin" \
-        "meas dc supply_low find i(VSUPPLY) at=0" \
-        "meas dc supply_high find i(VSUPPLY) at=$vin"
-    foreach name $delay::leakage_figures {
+    lappend lines "dc VINPUT 0 $vin $vin"
+    set figures {}
+    foreach port [dict keys $levels] {
+        set name [string tolower $port]
+        set source V[string toupper [node $port]]
+        lappend lines "meas dc supply_${name}_low find i($source) at=0" \
+            "meas dc supply_${name}_high find i($source) at=$vin"
+        lappend figures supply_${name}_low supply_${name}_high
+    }
+    foreach name $figures {
         lappend lines "echo delay_figure $name = \$&$name"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
-proc delay::parse {log} {
-    variable edge_figures
-    variable leakage_figures
-    return [bench::parse $log delay_figure [concat $edge_figures $leakage_figures]]
+proc delay::parse {log supplies} {
+    return [bench::parse $log delay_figure [names $supplies]]
+}
+
+# Return the entry of greater magnitude, keeping its sign, in either order.
+proc delay::worst {first second} {
+    return [expr {abs($second) > abs($first) ? $second : $first}]
 }
 
 # Check the edges and reduce the measurements to the printed figures.
-proc delay::figures {found vdd slew load} {
+proc delay::figures {found setup levels slew load} {
     variable rail_share
-    set timing [timing $slew $load]
+    set timing [timing $slew $load [settling $setup]]
+    set vdd [dict get $levels VDD]
     dict with found {}
 
     # find the sense from the level before the first edge
@@ -173,10 +252,12 @@ proc delay::figures {found vdd slew load} {
         set start 0.0
         set other $vdd
         set edges [list rise $input_rise $first $second fall $input_fall $second $stop]
+        set windows {rise first fall second}
     } elseif {$output_before >= $high} {
         set start $vdd
         set other 0.0
         set edges [list rise $input_fall $second $stop fall $input_rise $first $second]
+        set windows {rise second fall first}
     } else {
         error "output starts at $output_before V, more than [expr {round(100 * $rail_share)}]% of VDD from either rail"
     }
@@ -196,24 +277,42 @@ proc delay::figures {found vdd slew load} {
         dict set delays $name [expr {($output - $input) * 1e12}]
     }
 
-    # reduce to picoseconds and picoamperes
+    # reduce to picoseconds
     set rise [dict get $delays rise]
     set fall [dict get $delays fall]
     set result [list rise_ps $rise fall_ps $fall delay_ps [expr {max($rise, $fall)}] \
         distortion_ps [expr {$rise - $fall}] distortion_abs_ps [expr {abs($rise - $fall)}]]
-    foreach {state current} [list low $supply_low high $supply_high] {
-        set leakage [expr {0.0 - $current * 1e12}]
-        if {$leakage <= 0} {
-            error "VDD supplies no current with the input $state: [format %.3g $leakage] pA"
+
+    # reduce each supply's currents to picoamperes and femtojoules
+    set durations [dict create first [expr {$second - $first}] second [expr {$stop - $second}]]
+    set after [dict create first high second low]
+    dict for {port supply} [dict get $setup supplies] {
+        set name [string tolower $port]
+        set signed [expr {[dict exists $supply signed] && [dict get $supply signed]}]
+        set leakages {}
+        foreach state {low high} {
+            set leakage [expr {0.0 - [set supply_${name}_$state] * 1e12}]
+            if {$leakage == 0 || (!$signed && $leakage < 0)} {
+                error "$port supplies no current with the input $state: [format %.3g $leakage] pA"
+            }
+            dict set leakages $state $leakage
+            lappend result leakage_${name}_${state}_pa $leakage
         }
-        lappend result leakage_vdd_${state}_pa $leakage
+        set largest [worst [dict get $leakages low] [dict get $leakages high]]
+        lappend result leakage_${name}_worst_pa $largest leakage_${name}_magnitude_pa [expr {abs($largest)}]
+
+        # take the supply's leakage over each window off its energy
+        set volts [dict get $levels $port]
+        foreach {edge window} $windows {
+            set charge [expr {0.0 - [set charge_${name}_$window]}]
+            set leakage [expr {[dict get $leakages [dict get $after $window]] * 1e-12}]
+            lappend result energy_${name}_${edge}_fj [expr {$volts * ($charge - $leakage * [dict get $durations $window]) * 1e15}]
+        }
     }
-    lappend result leakage_vdd_worst_pa [expr {max([lindex $result end-2], [lindex $result end])}]
     return $result
 }
 
 proc delay::main {arguments} {
-    variable inputs
     variable seed
     global env
 
@@ -222,32 +321,34 @@ proc delay::main {arguments} {
     set folder [setting SIGNOFF_DIR]
     set header [file normalize [setting SIGNOFF_HEADER]]
     set netlist [file normalize [setting SIGNOFF_NETLIST]]
-    set vdd [voltage SIGNOFF_VDD]
     if {[info exists env(SIGNOFF_SEED)] && [string trim $env(SIGNOFF_SEED)] ne ""} {
         set seed [string trim $env(SIGNOFF_SEED)]
         if {![string is integer -strict $seed]} { error "SIGNOFF_SEED is not an integer: $seed" }
     }
     set text [read_text $netlist]
     set cell [top $text]
-    set level [expr {[dict exists $inputs $cell] ? [dict get $inputs $cell] : "SIGNOFF_VDD"}]
-    set vin [voltage $level]
+    set setup [setup $cell]
+    set levels [levels $setup]
+    set vin [voltage [dict get $setup input]]
     set slew [dict get $options slew]
     set load [dict get $options load]
-    puts [format "delay: %s at corner %s, VDD %s V, input to %s V, %.4g ps slew, %.4g fF load" $cell \
+    set supplies {}
+    dict for {port volts} $levels { lappend supplies "$port [format %.4g $volts] V" }
+    puts [format "delay: %s at corner %s, %s, input to %s V, %.4g ps slew, %.4g fF load" $cell \
         [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {?}}] \
-        $vdd $vin [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+        [join $supplies {, }] $vin [expr {$slew * 1e12}] [expr {$load * 1e15}]]
 
     # write the deck
-    set nodes [connect [ports $text $cell]]
+    set nodes [connect [ports $text $cell] [dict keys $levels]]
     file mkdir $folder
     set handle [open [file join $folder delay.sp] w]
-    puts -nonewline $handle [deck $cell $header $netlist $nodes $vdd $vin $slew $load $seed]
+    puts -nonewline $handle [deck $cell $header $netlist $nodes $levels $vin $slew $load $seed]
     close $handle
 
     # simulate and print the figures
     set log [simulate $folder delay.sp]
-    foreach {name value} [figures [parse $log] $vdd $slew $load] {
-        puts "$name = [format [expr {[string match *_pa $name] ? {%.4g} : {%.2f}}] $value]"
+    foreach {name value} [figures [parse $log [dict keys $levels]] $setup $levels $slew $load] {
+        puts "$name = [format [expr {[string match *_pa $name] || [string match *_fj $name] ? {%.4g} : {%.2f}}] $value]"
     }
 }
 

@@ -8,10 +8,19 @@ namespace eval results {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     variable corners {
-        typ {process tt temp 25 vdd 1.20 vddh 3.30 name Typical}
-        slow {process ss temp 125 vdd 1.08 vddh 3.00 name Slow}
+        typ {process tt temp 25 vdd 1.20 vddh 3.30 vdd24 2.40 vbias 1.20 name Typical}
+        slow {process ss temp 125 vdd 1.08 vddh 3.00 vdd24 2.16 vbias 1.08 name Slow}
     }
-    variable names {rise_ps fall_ps distortion_ps leakage_vdd_low_pa leakage_vdd_high_pa}
+    variable names {rise_ps fall_ps distortion_ps}
+    variable supply_names {leakage_%s_low_pa leakage_%s_high_pa energy_%s_rise_fj energy_%s_fall_fj}
+
+    # What each supply of the delay bench is, by its corner variable and share
+    variable supply_kinds {
+        {SIGNOFF_VDD 1} core
+        {SIGNOFF_VDDH 1} {3.3 V periphery}
+        {SIGNOFF_VDD24 1} {2.4 V ladder}
+        {SIGNOFF_VDD24 0.5} {ladder bias}
+    }
     variable seed 1
 
     # filled by the worker pool
@@ -33,12 +42,12 @@ proc results::options {arguments} {
     }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2]
     set result [dict create \
-        -cells plest_lsdn12_1 \
+        -cells {plest_lsdn12_1 plest_lsup24_1} \
         -kit {sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4} \
         -extracted [file join $root build extracted] \
         -work [file join $root build results] \
         -bench [file join $root bench delay.tcl] \
-        -lef [file join $root lef plest_core.lef] \
+        -lef [list [file join $root lef plest_core.lef] [file join $root lef plest_ladder.lef]] \
         -kit_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] \
         -pdk $kit \
         -output [file join $root doc results.md] \
@@ -74,9 +83,10 @@ proc results::area {text cell} {
     error "no SIZE for macro $cell in the LEF"
 }
 
-# Read the figures from a bench's output.
-proc results::collect {output} {
+# Read the figures of a cell with the given supplies from a bench's output.
+proc results::collect {output supplies} {
     variable names
+    variable supply_names
     set found {}
     foreach line [split $output \n] {
         if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
@@ -85,10 +95,43 @@ proc results::collect {output} {
         }
         dict set found $name $value
     }
-    foreach name $names {
+    set needed $names
+    foreach supply $supplies {
+        foreach pattern $supply_names {
+            lappend needed [format $pattern [string tolower $supply] [string tolower $supply]]
+        }
+    }
+    foreach name $needed {
         if {![dict exists $found $name]} { error "figure $name is missing from the bench output" }
     }
     return $found
+}
+
+# Return the area of CELL from the first of the LEF texts that holds it.
+proc results::find_area {texts cell} {
+    foreach {path text} $texts {
+        if {![catch {area $text $cell} area]} { return $area }
+        if {![string match "no SIZE for macro*" $area]} { error "$path: $area" }
+    }
+    error "no SIZE for macro $cell in [join [dict keys $texts] {, }]"
+}
+
+# Name the kind of a supply of the delay bench.
+proc results::supply_kind {supply} {
+    variable supply_kinds
+    set key [list [dict get $supply variable] [dict get $supply share]]
+    dict for {known kind} $supply_kinds {
+        if {[lindex $known 0] eq [lindex $key 0] && [lindex $known 1] == [lindex $key 1]} { return $kind }
+    }
+    error "no name for a supply at [dict get $supply share] of [dict get $supply variable]"
+}
+
+# Return the value of a corner variable at a corner.
+proc results::corner_value {corner variable} {
+    variable corners
+    set key [string tolower [regsub {^SIGNOFF_} $variable {}]]
+    if {![dict exists $corners $corner $key]} { error "corner $corner has no $variable" }
+    return [dict get $corners $corner $key]
 }
 
 # Write the corner's header and the kit's .spiceinit into the run folder.
@@ -124,6 +167,7 @@ proc results::environment {cell corner netlist folder header pdk} {
         SIGNOFF_CORNER $corner SIGNOFF_PROCESS [dict get $values process] \
         SIGNOFF_VDD [dict get $values vdd] SIGNOFF_TEMP [dict get $values temp] \
         SIGNOFF_SEED $seed SIGNOFF_VDDH [dict get $values vddh] \
+        SIGNOFF_VDD24 [dict get $values vdd24] SIGNOFF_VBIAS [dict get $values vbias] \
         PDK_ROOT [file dirname $pdk] PDK [file tail $pdk]]
 }
 
@@ -133,18 +177,18 @@ proc results::launch {bench job} {
     foreach {key value} [dict get $job environment] { set env($key) $value }
     set channel [open |[list [info nameofexecutable] $bench 2>@1] r]
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list results::receive $channel [dict get $job key] ""]
+    fileevent $channel readable [list results::receive $channel [dict get $job key] [dict get $job supplies] ""]
     incr running
     puts "results: [join [dict get $job key] { at }] started"
 }
 
-proc results::receive {channel key output} {
+proc results::receive {channel key supplies output} {
     variable running
     variable finished
     variable failures
     append output [read $channel]
     if {![eof $channel]} {
-        fileevent $channel readable [list results::receive $channel $key $output]
+        fileevent $channel readable [list results::receive $channel $key $supplies $output]
         return
     }
     fconfigure $channel -blocking 1
@@ -154,7 +198,7 @@ proc results::receive {channel key output} {
     if {$status} {
         set last [lindex [split $output \n] end]
         dict set failures $key "the bench failed: [expr {$last eq {} ? $message : $last}]"
-    } elseif {[catch {collect $output} figures]} {
+    } elseif {[catch {collect $output $supplies} figures]} {
         dict set failures $key $figures
     } else {
         dict set finished $key $figures
@@ -192,43 +236,66 @@ proc results::pool {bench jobs workers} {
 
 # Format a current in pA with about three significant digits, never as zero.
 proc results::current {value} {
-    if {$value >= 100} { return [format %.0f $value] }
-    if {$value >= 10} { return [format %.1f $value] }
-    if {$value >= 1} { return [format %.2f $value] }
+    set size [expr {abs($value)}]
+    if {$size >= 100} { return [format %.0f $value] }
+    if {$size >= 10} { return [format %.1f $value] }
+    if {$size >= 1} { return [format %.2f $value] }
     return [format %.3g $value]
 }
 
-proc results::document {cells kit areas figures inputs run date} {
+# Join names as in a sentence: A, B and C.
+proc results::series {names} {
+    if {[llength $names] < 2} { return [join $names] }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+proc results::document {cells kit areas figures setups run date} {
     variable corners
     set lines [list \
         "<!-- Generated by bench/results.tcl with `$run` on $date; do not edit. -->" \
         "" \
-        "# Delay and leakage beside the kit's cells" \
+        "# Delay, energy and leakage beside the kit's cells" \
         "" \
-        "This page compares each PLEST core cell that has a data input with the kit's [join [lrange $kit 0 end-1] {, }] and [lindex $kit end], so that you can see what a level shifter costs against a plain inverter or buffer in the same row. Every figure below comes from one run of the same delay bench on each cell's extracted netlist, kit cells included, and was written by bench/results.tcl with `$run` on $date." \
+        "This page compares the PLEST cells that have a data input ([series $cells]) with the kit's [series $kit], so that you can see what a level shifter costs against a plain inverter or buffer. Every figure below comes from one run of the same delay bench on each cell's extracted netlist, kit cells included, and was written by bench/results.tcl with `$run` on $date." \
         "" \
         "## Measurement" \
         "" \
-        "bench/delay.tcl drives input A with a straight ramp whose 20% to 80% time is 50 ps, first rising and then falling, and loads the output with 10 fF. The input swings from 0 V to the cell's input level, which is the periphery supply for plest_lsdn12_1 and VDD for every other cell. A delay runs from 50% of the input swing to 50% of VDD on the output. Rise and fall name the output's edge, so the rise of an inverter follows its falling input. Distortion is the rise delay minus the fall delay, which is the duty-cycle distortion that the cell adds to a clock, and it is negative where the output falls later than it rises. Leakage is the current that the VDD supply delivers in a DC operating point with the input held low or high." \
+        "bench/delay.tcl drives input A with a straight ramp whose 20% to 80% time is 50 ps, first rising and then falling, and loads the output with 10 fF. Each cell runs on its own supplies. The kit's cells run on the core supply, plest_lsdn12_1 runs on the core supply with its input swinging to the 3.3 V periphery supply, and plest_lsup24_1 runs on the 2.4 V ladder supply (VDD) and the ladder bias (VBIAS, half of VDD) with its input swinging to the core supply. A delay runs from 50% of the input swing to 50% of the output's VDD. Rise and fall name the output's edge, so the rise of an inverter follows its falling input. Distortion is the rise delay minus the fall delay, which is the duty-cycle distortion that the cell adds to a clock, and it is negative where the output falls later than it rises." \
         "" \
-        "The netlists are the ones that `signoff extract` writes to build/extracted, simulated with the kit's cornerMOSlv.lib and cornerMOShv.lib. The areas are the SIZE of each macro in lef/plest_core.lef and in the kit's sg13g2_stdcell.lef." \
+        "Energy and leakage are given for each supply pin on its own row. The energy of an output edge is the charge that the supply delivers from the input edge that causes it to the next input edge, times the supply's voltage, less the supply's leakage over that time. It includes the charge of the 10 fF load, which comes from VDD on a rising output. Leakage is the current that the supply delivers in a DC operating point with the input held low or high. VBIAS sits between the ladder's two halves, so it may sink current, which shows as a negative figure." \
+        "" \
+        "The netlists are the ones that `signoff extract` writes to build/extracted, simulated with the kit's cornerMOSlv.lib and cornerMOShv.lib. The areas are the SIZE of each macro in the PLEST LEF files and in the kit's sg13g2_stdcell.lef." \
         ""]
     dict for {corner values} $corners {
         dict with values {}
         lappend lines "## $name corner" "" \
-            "The $corner corner uses the $process models at $temp C, with VDD at [format %.2f $vdd] V and the periphery supply at [format %.2f $vddh] V." "" \
-            "| Cell | Area (um\u00b2) | Input high (V) | Rise (ps) | Fall (ps) | Distortion (ps) | Leakage, input low (pA) | Leakage, input high (pA) |" \
-            "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+            "The $corner corner uses the $process models at $temp C, with the core supply at [format %.2f $vdd] V, the 3.3 V periphery supply at [format %.2f $vddh] V, the ladder supply at [format %.2f $vdd24] V and the ladder bias at [format %.2f [expr {$vdd24 / 2.0}]] V." "" \
+            "| Cell | Area (um\u00b2) | Input high (V) | Output high (V) | Rise (ps) | Fall (ps) | Distortion (ps) |" \
+            "| --- | ---: | ---: | ---: | ---: | ---: | ---: |"
         foreach cell [concat $cells $kit] {
             set figure [dict get $figures [list $cell $corner]]
-            set level [dict get $inputs $cell]
-            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $cell \
+            set setup [dict get $setups $cell]
+            set output [dict get $setup supplies VDD]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $cell \
                 [format %.2f [dict get $areas $cell]] \
-                [format %.2f [expr {$level eq "SIGNOFF_VDDH" ? $vddh : $vdd}]] \
+                [format %.2f [corner_value $corner [dict get $setup input]]] \
+                [format %.2f [expr {[corner_value $corner [dict get $output variable]] * [dict get $output share]}]] \
                 [format %.1f [dict get $figure rise_ps]] [format %.1f [dict get $figure fall_ps]] \
-                [format %.1f [dict get $figure distortion_ps]] \
-                [current [dict get $figure leakage_vdd_low_pa]] \
-                [current [dict get $figure leakage_vdd_high_pa]]]
+                [format %.1f [dict get $figure distortion_ps]]]
+        }
+        lappend lines "" \
+            "| Cell | Supply | Voltage (V) | Energy, output rise (fJ) | Energy, output fall (fJ) | Leakage, input low (pA) | Leakage, input high (pA) |" \
+            "| --- | --- | ---: | ---: | ---: | ---: | ---: |"
+        foreach cell [concat $cells $kit] {
+            set figure [dict get $figures [list $cell $corner]]
+            dict for {port supply} [dict get $setups $cell supplies] {
+                set key [string tolower $port]
+                lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $cell \
+                    "$port ([supply_kind $supply])" \
+                    [format %.2f [expr {[corner_value $corner [dict get $supply variable]] * [dict get $supply share]}]] \
+                    [format %.2f [dict get $figure energy_${key}_rise_fj]] [format %.2f [dict get $figure energy_${key}_fall_fj]] \
+                    [current [dict get $figure leakage_${key}_low_pa]] [current [dict get $figure leakage_${key}_high_pa]]]
+            }
         }
         lappend lines ""
     }
@@ -248,25 +315,26 @@ proc results::main {arguments} {
 
     # read the areas
     set areas {}
-    foreach {cells_of lef} [list $cells ${-lef} $kit ${-kit_lef}] {
-        set text [read_text $lef]
+    foreach {cells_of lefs} [list $cells ${-lef} $kit [list ${-kit_lef}]] {
+        set texts {}
+        foreach lef $lefs { dict set texts $lef [read_text $lef] }
         foreach cell $cells_of {
-            if {[catch {area $text $cell} area]} { error "$lef: $area" }
-            dict set areas $cell $area
+            dict set areas $cell [find_area $texts $cell]
         }
     }
 
     # prepare a run folder for each cell and corner
-    set inputs {}
+    set setups {}
     set jobs {}
     foreach cell [concat $cells $kit] {
         set netlist [file normalize [file join ${-extracted} $cell.spice]]
         if {![file readable $netlist]} { error "missing extracted netlist $netlist" }
-        dict set inputs $cell [expr {[dict exists $delay::inputs $cell] ? [dict get $delay::inputs $cell] : "SIGNOFF_VDD"}]
+        dict set setups $cell [delay::setup $cell]
         foreach corner [dict keys $corners] {
             set folder [file normalize [file join ${-work} ${cell}_$corner]]
             set header [prepare $folder $corner ${-pdk}]
             lappend jobs [dict create key [list $cell $corner] \
+                supplies [dict keys [dict get $setups $cell supplies]] \
                 environment [environment $cell $corner $netlist $folder $header ${-pdk}]]
         }
     }
@@ -282,7 +350,7 @@ proc results::main {arguments} {
 
     # write the page
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    set text [document $cells $kit $areas $figures $inputs ${-run} $date]
+    set text [document $cells $kit $areas $figures $setups ${-run} $date]
     file mkdir [file dirname ${-output}]
     set handle [open ${-output} w]
     fconfigure $handle -encoding utf-8

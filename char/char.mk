@@ -4,17 +4,20 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 export PDK_ROOT
 
-# GDS of the core cells, set by the top Makefile before this include
+# GDS of each library's cells, set by the top Makefile before this include
 GDS ?= $(wildcard build/gds/*.gds)
+LADDER_GDS ?= $(LADDER_CELLS:%=build/gds/%.gds)
 
 CHAR_COMMON := $(addprefix char/,common.tcl corners.tcl cells.tcl logic.tcl)
 CHAR_SIMULATION := $(CHAR_COMMON) $(addprefix char/,measure.tcl deck.tcl pool.tcl characterise.tcl)
 CHAR_WRITERS := $(CHAR_COMMON) $(addprefix char/,lef.tcl libparse.tcl liberty.tcl libcheck.tcl verilog.tcl)
 CHAR_RESULTS := build/char/results/core_typ.tcl build/char/results/core_slow.tcl
 CHAR_LIBS := build/lib/plest_core_typ_1p20V_25C.lib build/lib/plest_core_slow_1p08V_125C.lib
+CHAR_LADDER_RESULTS := build/char/results/ladder_typ.tcl build/char/results/ladder_slow.tcl
+CHAR_LADDER_LIBS := build/lib/plest_ladder_typ_1p20V_25C.lib build/lib/plest_ladder_slow_1p08V_125C.lib
 
 .PHONY: liberty
-liberty: $(CHAR_LIBS) build/verilog/plest.v
+liberty: $(CHAR_LIBS) $(CHAR_LADDER_LIBS) build/verilog/plest.v
 
 # Extract every core cell from its GDS
 build/char/extracted.stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/plest_core.toml
@@ -31,5 +34,22 @@ $(CHAR_LIBS) &: $(CHAR_RESULTS) build/lef/plest_core.lef $(CHAR_WRITERS)
 	$(TCLSH) char/liberty.tcl -row core
 	$(TCLSH) char/libcheck.tcl $(CHAR_LIBS)
 
-build/verilog/plest.v: build/lib/plest_core_typ_1p20V_25C.lib $(wildcard cells/*/*.v) $(CHAR_WRITERS)
-	$(TCLSH) char/verilog.tcl -kinds core
+# Extract every ladder cell from its GDS
+build/char/extracted_ladder.stamp: $(LADDER_GDS) $(wildcard cells/*/*.cdl) signoff/plest_ladder.toml
+	@mkdir -p build/char
+	$(SIGNOFF) extract signoff/plest_ladder.toml
+	@touch $@
+$(LADDER_CELLS:%=build/extracted/%.spice): build/char/extracted_ladder.stamp
+
+# Characterise both ladder corners in one pool of workers
+$(CHAR_LADDER_RESULTS) &: build/char/extracted_ladder.stamp $(CHAR_SIMULATION)
+	$(TCLSH) char/characterise.tcl -row ladder
+
+# Write and check the ladder's Liberty files
+$(CHAR_LADDER_LIBS) &: $(CHAR_LADDER_RESULTS) build/lef/plest_ladder.lef $(CHAR_WRITERS)
+	$(TCLSH) char/liberty.tcl -row ladder
+	$(TCLSH) char/libcheck.tcl $(CHAR_LADDER_LIBS)
+
+build/verilog/plest.v: build/lib/plest_core_typ_1p20V_25C.lib build/lib/plest_ladder_typ_1p20V_25C.lib \
+		$(wildcard cells/*/*.v) $(CHAR_WRITERS)
+	$(TCLSH) char/verilog.tcl -kinds "core ladder"

@@ -223,11 +223,15 @@ proc char::assemble {corner name} {
                     foreach edge $store($key) {
                         set direction [dict get $edge direction]
                         set after [canonical $name [dict merge $side [dict create $input [expr {[dict get $edge inputEdge] eq "rise"}]]]]
-                        set energy [edgeEnergy $corner $name $output $edge $after $load]
+                        set energies [edgeEnergies $corner $name $output $edge $after $load]
                         dict lappend tables cell_$direction [expr {[dict get $edge delay] * 1e9}]
                         dict lappend tables ${direction}_transition [expr {[dict get $edge slew] * 1e9}]
-                        dict lappend tables ${direction}_power [expr {$energy * 1e12}]
-                        dict lappend charges $input [dict get $edge inputEdge] [dict get $edge inputCharge]
+                        dict for {pin energy} $energies {
+                            dict lappend tables [list $pin ${direction}_power] [expr {$energy * 1e12}]
+                        }
+                        if {$row == 0} {
+                            dict lappend charges $input [dict get $edge inputEdge] [dict get $edge inputCharge]
+                        }
                     }
                 }
             }
@@ -238,18 +242,26 @@ proc char::assemble {corner name} {
             lappend byState $shaped
         }
         set merged [dict create]
-        foreach table {cell_rise rise_transition cell_fall fall_transition rise_power fall_power} {
-            set candidates {}
-            foreach shaped $byState {
-                lappend candidates [dict get $shaped $table]
-            }
-            dict set merged $table [tableGreatest $candidates]
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            dict set merged $table [tableGreatest [lmap shaped $byState {dict get $shaped $table}]]
         }
-        lappend arcResults [dict create input $input output $output sense [dict get $arc sense] tables $merged]
+
+        # Energy tables of each power supply on its own
+        set power [dict create]
+        foreach pin [powerPins $name] {
+            foreach table {rise_power fall_power} {
+                dict set power $pin $table [tableGreatest [lmap shaped $byState {dict get $shaped [list $pin $table]}]]
+            }
+        }
+        lappend arcResults [dict create input $input output $output sense [dict get $arc sense] \
+            tables $merged power $power]
     }
     dict set result arcs $arcResults
 
-    # Input capacitance from the charge of each edge, the greatest of all runs
+    # Input capacitance from the charge of each edge at the least slew, the
+    # greatest of those runs. On slower edges a pass device into the input,
+    # as in plest_lsup24_1, also carries latch current, which is no
+    # capacitance and nearly doubled the charge at 2.5 ns.
     set capacitance [dict create]
     dict for {input pairs} $charges {
         lassign [pinLevels $name $input $corner] low high
@@ -297,8 +309,11 @@ proc char::worstLeakage {states} {
     return [dict create state $worst power $most]
 }
 
-# Compute the internal energy of one edge, less leakage and the load's charge
-proc char::edgeEnergy {corner name output edge after load} {
+# Compute the internal energy of one edge from each power supply
+#
+# Each supply's energy is less its own leakage over the window. The load's
+# charge is taken off the supply of the output only, on a rising edge.
+proc char::edgeEnergies {corner name output edge after load} {
     variable store
     set key [list $corner $name leak $after]
     if {![info exists store($key)]} {
@@ -306,18 +321,22 @@ proc char::edgeEnergy {corner name output edge after load} {
     }
     set leak [dict get $store($key) power]
     set duration [dict get $edge duration]
-    set energy 0.0
-    dict for {column charge} [dict get $edge charges] {
-        set pin [string toupper [regsub {^i\(v_(.*)\)$} $column {\1}]]
+    set charges [dict get $edge charges]
+    set energies [dict create]
+    foreach pin [powerPins $name] {
+        set column "i([source $pin])"
+        if {![dict exists $charges $column]} {
+            error "$corner $name: no charge of supply $pin in the [dict get $edge direction] edge"
+        }
         set volts [supplyVoltage $name $pin $corner]
-        set energy [expr {$energy + $volts * $charge - [dict get $leak $pin] * $duration}]
+        dict set energies $pin [expr {$volts * [dict get $charges $column] - [dict get $leak $pin] * $duration}]
     }
     if {[dict get $edge direction] eq "rise"} {
         set power [dict get [cell $name] pins $output power]
         set volts [supplyVoltage $name $power $corner]
-        set energy [expr {$energy - $load * $volts * [dict get $edge outputStep]}]
+        dict set energies $power [expr {[dict get $energies $power] - $load * $volts * [dict get $edge outputStep]}]
     }
-    return $energy
+    return $energies
 }
 
 # Characterise the cells of a row kind at its corners

@@ -124,6 +124,12 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     # Place the straight ramps, whose 20 to 80 percent time is the slew
     set share [expr {0.01 * ([dict get $thresholds slewUpper] - [dict get $thresholds slewLower])}]
     set ramp [expr {$slew / $share}]
+    set step [expr {min(max($ramp / $stepsPerRamp, $shortestStep), $longestStep)}]
+
+    # Round the window up to whole time steps. With a window of a whole and
+    # a half steps, ngspice 45 ended some runs at the stop time with "Timestep
+    # too small" (a step of 2.5e-24 s), and a step more or less ran through.
+    set window [expr {ceil($window / $step - 1e-9) * $step}]
     set rise $lead
     set fall [expr {$rise + $ramp + $window}]
     set stop [expr {$fall + $ramp + $window}]
@@ -148,7 +154,6 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     lappend lines [instance $name $netlist] ""
 
     # Simulate and save the waveforms
-    set step [expr {min(max($ramp / $stepsPerRamp, $shortestStep), $longestStep)}]
     set currents {}
     dict for {pin entry} [supplies $name] {
         if {[string match *power [dict get $entry type]]} {

@@ -116,7 +116,7 @@ proc char::checkCell {group name corner voltages} {
         set level [libValue $pinGroup input_signal_level]
         if {[dict exists $pinEntry level]} {
             set param [dict get $pinEntry level]
-            set voltage [string toupper $param]
+            set voltage [levelVoltage $name $pin]
             if {$level ne $voltage} {
                 lappend problems "$name: pin $pin has input_signal_level '$level', expected $voltage"
             } elseif {![dict exists $voltages $voltage]} {
@@ -182,14 +182,19 @@ proc char::checkCell {group name corner voltages} {
         if {[isConstant [dict get $entry pins $pin function]]} {
             continue
         }
-        set related {}
+        set related [dict create]
         foreach power [libGroups $pinGroup internal_power] {
-            if {[llength [libGroups $power rise_power]] == 1 && [llength [libGroups $power fall_power]] == 1} {
-                lappend related [libValue $power related_pin]
-            }
+            set input [libValue $power related_pin]
             set pg [libValue $power related_pg_pin]
-            if {$pg ne "" && (![dict exists $pgPins $pg] || ![string match *power [dict get $pgPins $pg]])} {
-                lappend problems "$name: internal_power of $pin names related_pg_pin $pg, which is no power pg_pin"
+            if {$pg eq "" || ![dict exists $pgPins $pg] || ![string match *power [dict get $pgPins $pg]]} {
+                lappend problems "$name: internal_power of $pin for $input has related_pg_pin '$pg', which is no power pg_pin"
+                continue
+            }
+            if {[dict exists $related $input $pg]} {
+                lappend problems "$name: output $pin has two internal_power groups for $input from $pg"
+            }
+            if {[llength [libGroups $power rise_power]] == 1 && [llength [libGroups $power fall_power]] == 1} {
+                dict set related $input $pg 1
             }
         }
         set timings [libGroups $pinGroup timing]
@@ -198,17 +203,43 @@ proc char::checkCell {group name corner voltages} {
         }
         foreach timing $timings {
             set input [libValue $timing related_pin]
-            if {$input ni $related} {
-                lappend problems "$name: output $pin has no internal_power with rise_power and fall_power for $input"
+            foreach pg [powerPins $name] {
+                if {![dict exists $related $input $pg]} {
+                    lappend problems "$name: output $pin has no internal_power with rise_power and fall_power for $input from $pg"
+                }
             }
         }
     }
 
-    # Leakage supplies
+    # Leakage of each power supply in every state, once a state is given
+    set states [dict create]
     foreach leakage [libGroups $group leakage_power] {
         set pg [libValue $leakage related_pg_pin]
         if {$pg eq "" || ![dict exists $pgPins $pg] || ![string match *power [dict get $pgPins $pg]]} {
             lappend problems "$name: leakage_power has related_pg_pin '$pg', which is no power pg_pin"
+            continue
+        }
+        set condition [libValue $leakage when]
+        if {[dict exists $states $pg $condition]} {
+            lappend problems "$name: leakage_power from $pg given twice for state '$condition'"
+        }
+        dict set states $pg $condition 1
+    }
+    if {[dict size $states] > 0} {
+        set expected [lmap vector [vectors [pinsOf $name input]] {when $vector}]
+        foreach pg [powerPins $name] {
+            foreach condition $expected {
+                if {![dict exists $states $pg $condition]} {
+                    lappend problems "$name: no leakage_power from $pg for state '$condition'"
+                }
+            }
+        }
+        dict for {pg found} $states {
+            dict for {condition -} $found {
+                if {$condition ni $expected} {
+                    lappend problems "$name: leakage_power from $pg for '$condition', which is no state of its inputs"
+                }
+            }
         }
     }
     return $problems

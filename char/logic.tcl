@@ -65,6 +65,29 @@ proc char::supplyVoltage {name pin corner} {
     return [param $corner [dict get $all $pin param]]
 }
 
+# List the power supply pins of a cell, in row order
+proc char::powerPins {name} {
+    set result {}
+    dict for {pin entry} [supplies $name] {
+        if {[string match *power [dict get $entry type]]} {
+            lappend result $pin
+        }
+    }
+    return $result
+}
+
+# Return the voltage_map name of a level input's high level
+proc char::levelVoltage {name pin} {
+    set entry [dict get [cell $name] pins $pin]
+    if {![dict exists $entry level]} {
+        error "pin $pin of $name swings within its supply and has no level"
+    }
+    if {![dict exists $entry voltage] || ![regexp {^[A-Z][A-Z0-9_]*$} [dict get $entry voltage]]} {
+        error "level pin $pin of $name names no voltage for its level [dict get $entry level]"
+    }
+    return [dict get $entry voltage]
+}
+
 # Return the low and high level of a signal pin at a corner
 proc char::pinLevels {name pin corner} {
     set entry [dict get [cell $name] pins $pin]

@@ -29,27 +29,27 @@ First review
      - sg13_hv gates see more than 3.3 V at a 3.6 V periphery, and the high cells were not in the stress bench.
      - medium
      - The stress bench runs on every cell with sg13_hv devices with a 3.3 V limit on gate pairs; the +10% periphery case stays pending until a rating above 3.3 V is cited.
-     - Spec rows ``lsdn12_stress_*`` in signoff/plest_core.toml, pending as ``plest_core:spec:lsdn12_stress_*`` until the stress bench lands (ladder issue).
+     - plest_lsdn12_1: the spec rows ``lsdn12_stress_hv_gate``, ``lsdn12_stress_hv_gate_high``, ``lsdn12_stress_hv_ds`` and ``lsdn12_stress_hv_short`` in signoff/plest_core.toml, run by bench/stress.tcl on the extracted netlist. The +10% periphery row stays pending. The high cells: pending rows of the high library issue.
    * - R4
      - A late or missing VBIAS puts the clean ladder in the bias fault's state on every power-up where VDD24 leads.
      - high
      - The ladder's row-end cell clamps VBIAS, and the stress bench adds power-up ramps.
-     - Not built yet: pending rows ``plan:library:plest_ladder`` and ``plan:bench:stress`` (ladder issue).
+     - plest_tapladder_1 carries the clamp (doc/tapladder_clamp.md). The spec rows ``lsup24_ramps_lv_limit_typ``, ``lsup24_ramps_lv_limit_slow`` and ``lsup24_ramps_vbias_window_*`` in signoff/plest_ladder.toml run ``bench/stress.tcl -ramps`` on plest_lsup24_1 beside the extracted plest_tapladder_1: VDD and VBIAS together, the bias source connecting 1 us late, and VBIAS floating. A source that holds VBIAS near 0 V while VDD is up is ruled out in the README, because no clamp can overpower it. The cases with the source ramping together or connecting late meet the limit on the extracted netlists; the floating case misses once the input toggles, because the cell's switching charge lifts VBIAS faster than the clamp drains it (pending row ``plest_ladder:spec:lsup24_ramps_*``).
    * - R5
      - The bias fault would crash the stress run instead of failing it.
      - medium
      - A ``command`` stress bench that reads every device from the extracted netlist; the fault moves the internal bias net only.
-     - Not built yet: pending rows ``plan:fault:bias_to_vss`` and ``plan:bench:stress`` (ladder issue).
+     - bench/stress.tcl is a ``command`` bench that reads every device and its nets from the netlist. The fault tests/faults/bias_to_vss.patch moves plest_lsup24_1's internal bias net to VSS in the generator and the schematic while the VBIAS pin stays on the track; it is the ``[[fault]]`` of signoff/plest_ladder.toml, and ``tests/stress.test`` (stress-fault-figures) shows that the damaged copy's bench gives figures rather than an error.
    * - R6
      - The 1.32 V target has no margin at +10% supply.
      - medium
      - The target is judged at nominal supplies, the 1.65 V limit at nominal and +10%.
-     - The plest_lsdn12_1 rows ``lsdn12_stress_lv_target`` (nominal only) and ``lsdn12_stress_lv_limit`` (nominal and +10%), pending until the stress bench lands; the ladder's rows come with it (ladder issue).
+     - The rows ``lsup24_stress_lv_target_typ`` and ``lsup24_stress_lv_target_slow`` judge 1.32 V at each corner's nominal supplies only, and ``lsup24_stress_lv_limit_*`` judge 1.65 V at nominal and +10% (signoff/plest_ladder.toml); plest_lsdn12_1 has the same pair (signoff/plest_core.toml).
    * - R7
      - The ladder's output cascodes see over 2 V on every edge when both halves switch together.
      - high
-     - The output stage is driven break-before-make with holders on the inner nodes.
-     - Not built yet: pending row ``plan:cell:plest_lsup24_1`` (ladder issue).
+     - Replaced. The second review (S2) showed that break-before-make protects only the cascode that turns off, because a cascode whose gate is fixed at VBIAS must take about 1.7 V to start conducting. The output stage, and both latch branches, are stacks of three devices whose top gates follow the node they drive, with holders on the inner nodes (doc/lsup24_design.md).
+     - The ``lsup24_stress_*`` rows of signoff/plest_ladder.toml on the extracted netlist, and the schematic run in doc/lsup24_design.md.
    * - R8
      - The CI budget did not close on 2 cores.
      - high
@@ -115,16 +115,16 @@ These cases were found by reading the plan. Each is entered here with what becam
      - Pending row ``plan:review:ladder_safe_state``.
    * - S2
      - For Y to start falling, the ladder's nMOS output cascode must conduct with its gate on VBIAS, which puts about 1.6 V across it, above the 1.32 V target. Break-before-make protects only the cascode that turns off.
-     - Not built yet. The ladder's output legs must share the drop between two devices (for example a third series device whose gate follows the output), shown on the schematic before layout.
-     - Pending row ``plan:review:ladder_cascode_drop``.
+     - Built. Every full-swing node of plest_lsup24_1 (the output and both latch nodes) is reached through three stacked devices from each side; the top device's gate follows the node through a pair of pass devices, the middle device's gate is on VBIAS, and a MOS capacitor across the middle device keeps it from taking the drop when the outer switch turns on (doc/lsup24_design.md).
+     - The schematic run in doc/lsup24_design.md, then the ``lsup24_stress_*`` rows of signoff/plest_ladder.toml on the extracted netlist.
    * - S3
      - Stress is run only at 10 fF, but Liberty offers plest_lsup24_1 up to 300 fF, where the inner node reaches VSS long before Y moves and the cascode sees over 2 V.
-     - Not built yet. The stress bench must run at the four corners of the Liberty grid (1 fF and 300 fF, each at 18.6 ps and 2.5 ns).
-     - Pending row ``plan:review:ladder_stress_grid``.
+     - Built. bench/stress.tcl runs 50 ps with 10 fF and the four corners of the Liberty grid in every run.
+     - The ``lsup24_stress_*`` rows of signoff/plest_ladder.toml; ``tests/stress.test`` (stress-extracted-table) checks that the table holds a row for every device, pair and case.
    * - S4
      - Minimum-length sg13_hv pull-downs are allowed where their drain reaches 3.3 V, so an off pull-down has 3.3 V gate-drain and conducts with 3.3 V across a short channel.
-     - Handled for plest_lsdn12_1, not built yet for the high cells. The length rule counts every terminal pair, drain-source included, and the stress bench must check each sg13_hv device's length against its drain-source voltage.
-     - ``tests/lengths.test`` applies the rule to every terminal; pending row ``plan:review:hv_length_drain`` for plest_lsup33_1 and the stress bench.
+     - Handled for plest_lsdn12_1 and in the stress bench, not built yet for the high cells. The length rule counts every terminal pair, drain-source included. bench/stress.tcl prints each sg13_hv device's length beside its worst voltages and counts the short devices whose worst pair exceeds 1.32 V.
+     - ``tests/lengths.test`` applies the rule to every terminal; the rows ``lsdn12_stress_hv_ds`` and ``lsdn12_stress_hv_short`` of signoff/plest_core.toml; ``tests/stress.test`` tests the short-device rule at 1.31 V and 1.33 V; pending row ``plan:review:hv_length_drain`` for plest_lsup33_1.
    * - S5
      - The slow Liberty file of the high library is characterised at 3.0 V and 125 C, but the 3.3 V shifter is slowest at 3.6 V with a 1.08 V core, possibly at -40 C, so setup timing closed on it can be optimistic.
      - Not built yet. The high library needs a slow corner at VDDL 1.08 V and VDD 3.60 V, at the slower of -40 C and 125 C, for setup timing.

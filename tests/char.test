@@ -84,6 +84,38 @@ proc withIsolationCell {script} {
     return -options $options $result
 }
 
+# Write the ladder case's Liberty once, into the temporary folder
+proc ladderLibrary {} {
+    set path [file join [temporaryDirectory] ladder lib plest_ladder_typ_1p20V_25C.lib]
+    if {![file exists $path]} {
+        file mkdir [file join [temporaryDirectory] ladder results]
+        file copy -force [casePath char_results_ladder_typ.tcl] [file join [temporaryDirectory] ladder results ladder_typ.tcl]
+        char::writeLiberty ladder typ [file join [temporaryDirectory] ladder results] [casePath char_ladder.lef] \
+            [file join [temporaryDirectory] ladder lib]
+    }
+    return $path
+}
+
+# Write a copy of the ladder Liberty with one unique piece of text replaced
+proc mutatedLadder {file old new} {
+    set text [slurp [ladderLibrary]]
+    set count [expr {[llength [split [string map [list $old \x01] $text] \x01]] - 1}]
+    if {$count != 1} {
+        error "'$old' occurs $count times in the ladder Liberty"
+    }
+    return [makeFile [string map [list $old $new] $text] $file]
+}
+
+# Cut the text from the first marker up to, not including, the next one
+proc cutBetween {text start end} {
+    set first [string first $start $text]
+    set last [string first $end $text [expr {$first + 1}]]
+    if {$first < 0 || $last < 0} {
+        error "no text between '$start' and '$end'"
+    }
+    return [string replace $text $first [expr {$last - 1}]]
+}
+
 puts "logic and the cell table"
 
 test char-logic-1 {a function evaluates over every vector} -body {
@@ -125,6 +157,39 @@ test char-logic-9 {a supply that the row does not carry fails} -body {
     set char::cells $saved
     list $code $message
 } -result {1 {cell 'plest_fill_1' names supply 'VDDL' that a core row does not carry}}
+
+test char-logic-10 {a ladder input swings to the core supply, its output to the ladder's VDD} -body {
+    list [char::pinLevels plest_lsup24_1 A typ] [char::pinLevels plest_lsup24_1 Y slow] \
+        [char::powerPins plest_lsup24_1] [char::levelVoltage plest_lsup24_1 A] [char::rowCells ladder]
+} -result {{0 1.20} {0 2.16} {VDD VBIAS} VDDL {plest_lsup24_1 plest_tapladder_1 plest_fillladder_1 plest_fillladder_2 plest_fillladder_4}}
+
+test char-logic-11 {a level pin without a voltage name fails} -body {
+    set saved $char::cells
+    dict unset char::cells plest_lsup24_1 pins A voltage
+    set code [catch {char::levelVoltage plest_lsup24_1 A} message]
+    set char::cells $saved
+    list $code $message
+} -result {1 {level pin A of plest_lsup24_1 names no voltage for its level vdd}}
+
+test char-voltage-1 {the ladder's voltage map holds its supplies and the input's core supply} -body {
+    list [char::voltageNames ladder [char::rowCells ladder] typ] [char::voltageNames ladder [char::rowCells ladder] slow]
+} -result {{VDD 2.40 VBIAS 1.20 VSS 0 VDDL 1.20} {VDD 2.16 VBIAS 1.08 VSS 0 VDDL 1.08}}
+
+test char-voltage-2 {a level voltage named after a supply of the row fails} -body {
+    set saved $char::cells
+    dict set char::cells plest_lsup24_1 pins A voltage VDD
+    set code [catch {char::voltageNames ladder [char::rowCells ladder] typ} message]
+    set char::cells $saved
+    list $code $message
+} -result {1 {level voltage VDD of plest_lsup24_1 pin A has the name of a ladder supply}}
+
+test char-voltage-3 {one voltage name at two levels fails} -body {
+    set saved $char::cells
+    dict set char::cells plest_lsup24_1 pins A voltage VDDH
+    set code [catch {char::voltageNames ladder {plest_lsdn12_1 plest_lsup24_1} typ} message]
+    set char::cells $saved
+    list $code $message
+} -result {1 {level voltage VDDH is at 3.30 V and at 1.20 V}}
 
 puts "ngspice results"
 
@@ -384,6 +449,76 @@ test char-assemble-1 {an arc takes its slowest side state at every point} -body 
     }
 } -result {{{ISO 0} {ISO 1}} {{0.2 0.2} {0.4 0.4}} {{0.2 0.2} {0.4 0.4}}}
 
+# Give the ladder cell a leakage result in one state
+proc ladderLeak {corner state power} {
+    array unset char::store
+    set char::store([list $corner plest_lsup24_1 leak $state]) [dict create status ok power $power]
+}
+
+test char-energy-1 {each supply's energy is its own less its own leakage, and a rise pays the load from VDD} -body {
+    ladderLeak typ {A 1} {VDD 1e-9 VBIAS -2e-10 VSS 0.0}
+    set edge [dict create direction rise duration 1e-9 outputStep 2.4 charges {i(v_vdd) 1e-13 i(v_vbias) -2e-14}]
+    set energies [char::edgeEnergies typ plest_lsup24_1 Y $edge {A 1} 1e-14]
+    list [dict keys $energies] [near [dict get $energies VDD] [expr {2.4 * 1e-13 - 1e-18 - 1e-14 * 2.4 * 2.4}]] \
+        [near [dict get $energies VBIAS] [expr {-1.2 * 2e-14 + 2e-19}]]
+} -result {{VDD VBIAS} 1 1}
+
+test char-energy-2 {a falling output pays no load} -body {
+    ladderLeak typ {A 0} {VDD 0.0 VBIAS 0.0 VSS 0.0}
+    set edge [dict create direction fall duration 1e-9 outputStep -2.4 charges {i(v_vdd) 1e-13 i(v_vbias) 2e-14}]
+    set energies [char::edgeEnergies typ plest_lsup24_1 Y $edge {A 0} 1e-14]
+    list [near [dict get $energies VDD] 2.4e-13] [near [dict get $energies VBIAS] 2.4e-14]
+} -result {1 1}
+
+test char-energy-3 {an edge without the VBIAS charge fails} -body {
+    ladderLeak typ {A 1} {VDD 1e-9 VBIAS -2e-10 VSS 0.0}
+    set edge [dict create direction rise duration 1e-9 outputStep 2.4 charges {i(v_vdd) 1e-13}]
+    char::edgeEnergies typ plest_lsup24_1 Y $edge {A 1} 1e-14
+} -returnCodes error -result {typ plest_lsup24_1: no charge of supply VBIAS in the rise edge}
+
+test char-energy-4 {an edge without a leakage result for its final state fails} -body {
+    ladderLeak typ {A 0} {VDD 1e-9 VBIAS -2e-10 VSS 0.0}
+    set edge [dict create direction rise duration 1e-9 outputStep 2.4 charges {i(v_vdd) 1e-13 i(v_vbias) 0.0}]
+    char::edgeEnergies typ plest_lsup24_1 Y $edge {A 1} 1e-14
+} -returnCodes error -result {typ plest_lsup24_1: no leakage result for state 'A'}
+
+test char-assemble-2 {the ladder keeps an energy table for VDD and one for VBIAS, and its capacitance from the least slew} -body {
+    set savedSlews $char::slews
+    set savedLoads $char::loads
+    set char::slews {0.0186 2.5}
+    set char::loads {0.001 0.3}
+    set code [catch {
+        array unset char::store
+        foreach state {{A 0} {A 1}} {
+            set char::store([list typ plest_lsup24_1 leak $state]) [dict create status ok power {VDD 0.0 VBIAS 0.0 VSS 0.0}]
+        }
+        for {set row 0} {$row < 2} {incr row} {
+            for {set column 0} {$column < 2} {incr column} {
+                set edges {}
+                foreach direction {rise fall} sign {1 -1} {
+                    lappend edges [dict create inputEdge $direction direction $direction \
+                        delay 1e-10 slew 1e-10 duration 1e-9 outputStep [expr {$sign * 2.4}] \
+                        charges [dict create i(v_vdd) [expr {($row + 1) * 1e-13}] i(v_vbias) [expr {-($column + 1) * 1e-14}]] \
+                        inputCharge [expr {$sign * ($row + 1) * 1.2e-14}]]
+                }
+                set char::store([list typ plest_lsup24_1 arc A Y {} $row $column]) $edges
+            }
+        }
+        set result [char::assemble typ plest_lsup24_1]
+        set arc [lindex [dict get $result arcs] 0]
+        list [dict keys [dict get $arc power]] \
+            [lmap value [join [dict get $arc power VBIAS fall_power]] {format %.3f $value}] \
+            [lmap value [join [dict get $arc power VDD fall_power]] {format %.3f $value}] \
+            [dict get $result capacitance]
+    } result]
+    set char::slews $savedSlews
+    set char::loads $savedLoads
+    if {$code} {
+        error $result
+    }
+    set result
+} -result {{VDD VBIAS} {-0.012 -0.024 -0.012 -0.024} {0.240 0.240 0.480 0.480} {A {rise 0.01 fall 0.01}}}
+
 puts "decks"
 
 test char-deck-1 {an arc deck ramps 20 to 80% in the table's slew at the corner's levels} -setup {
@@ -439,6 +574,48 @@ test char-deck-6 {a fill cell with no devices has no runs} -setup {
 } -cleanup {
     file delete [file join $root build char tests plest_fill_1.spice]
 } -result {}
+
+test char-deck-7 {a ladder deck drives A to the core supply and feeds VDD and VBIAS apart} -setup {
+    set saved [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+    if {$saved eq ""} {
+        set env(PDK_ROOT) [file join [pwd] pdk]
+    }
+} -body {
+    set arc [lindex [char::arcs plest_lsup24_1] 0]
+    set built [char::arcDeck plest_lsup24_1 $arc {} 0.0633e-9 1e-15 typ [casePath char_lsup24.spice] 1e-9]
+    set deck [dict get $built deck]
+    regexp {v_a A 0 pwl\(([^)]*)\)} $deck -> points
+    list [regexp -line {^v_vdd VDD 0 dc 2.40$} $deck] [regexp -line {^v_vbias VBIAS 0 dc 1.20$} $deck] \
+        [regexp -line {^v_vss VSS 0 dc 0$} $deck] [lindex $points 5] \
+        [regexp -line {^xdut A Y VDD VBIAS VSS plest_lsup24_1$} $deck] [dict get $built columns] \
+        [dict get [lindex [dict get $built edges] 0] outputHigh] [dict get [lindex [dict get $built edges] 0] supplies]
+} -cleanup {
+    if {$saved eq ""} {
+        unset env(PDK_ROOT)
+    }
+} -result {1 1 1 1.2 1 {v(A) v(Y) i(v_vdd) i(v_vbias) i(v_a)} 2.40 {i(v_vdd) 2.40 i(v_vbias) 1.20}}
+
+test char-deck-8 {a window rounds up to whole time steps, and a whole window stays} -setup {
+    set saved [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+    if {$saved eq ""} {
+        set env(PDK_ROOT) [file join [pwd] pdk]
+    }
+} -body {
+    set arc [lindex [char::arcs plest_lsup24_1] 0]
+    set result {}
+    foreach window {2.712e-9 2.713e-9 2.7121e-9} {
+        set built [char::arcDeck plest_lsup24_1 $arc {} 0.0633e-9 1e-15 slow [casePath char_lsup24.spice] $window]
+        set edges [dict get $built edges]
+        set ramp [expr {0.0633e-9 / 0.6}]
+        lappend result [format %.4f [expr {([dict get [lindex $edges 1] from] - 50e-12 - $ramp) / 2e-12}]] \
+            [format %.4f [expr {([dict get $built stop] - [dict get [lindex $edges 1] from] - $ramp) / 2e-12}]]
+    }
+    set result
+} -cleanup {
+    if {$saved eq ""} {
+        unset env(PDK_ROOT)
+    }
+} -result {1356.0000 1356.0000 1357.0000 1357.0000 1357.0000 1357.0000}
 
 puts "Liberty and LEF reading"
 
@@ -522,6 +699,26 @@ test char-writer-4 {an input's capacitance is the greater of rise and fall, in e
     set second [lsearch -inline [char::cellLines plest_lsdn12_1 $data 1.0 typ] "*capacitance : *"]
     list [string trim $first] [string trim $second]
 } -result {{capacitance : 0.003;} {capacitance : 0.003;}}
+
+test char-writer-5 {the ladder Liberty maps VDD, VBIAS and VDDL and passes the supply checks} -body {
+    set path [ladderLibrary]
+    set library [char::libRead $path]
+    set shifter [char::libCell $library plest_lsup24_1]
+    set output [lindex [char::libGroups $shifter pin] 1]
+    list [file tail $path] [char::checkLiberty $path] [char::libComplex $library voltage_map] \
+        [char::libValue $library comment] \
+        [lmap group [char::libGroups $shifter leakage_power] {list [char::libValue $group related_pg_pin] [char::libValue $group when] [char::libValue $group value]}] \
+        [lmap group [char::libGroups $output internal_power] {char::libValue $group related_pg_pin}] \
+        [lmap group [char::libGroups $output internal_power] {lindex [dict get [char::libTable [lindex [char::libGroups $group rise_power] 0]] values] 0 0}]
+} -result {plest_ladder_typ_1p20V_25C.lib {} {{VDD 2.4} {VBIAS 1.2} {VSS 0} {VDDL 1.2}} {PLEST ladder cells, corner typ: tt, 25 C, VDD 2.40 V, VBIAS 1.20 V} {{VDD !A 729} {VDD A 1216} {VBIAS !A 188} {VBIAS A -336.1}} {VDD VBIAS} {0.2303 -0.0484}}
+
+test char-writer-6 {an arc without the energy of VBIAS fails the writer} -body {
+    set data [dict get [char::readResults [casePath char_results_ladder_typ.tcl]] cells plest_lsup24_1]
+    set arc [lindex [dict get $data arcs] 0]
+    dict unset arc power VBIAS
+    dict set data arcs [list $arc]
+    char::cellLines plest_lsup24_1 $data 1.0 typ
+} -returnCodes error -result {plest_lsup24_1: no energy of supply VBIAS for A to Y}
 
 test char-verilog-1 {specify delays come from the typical tables at 50 ps and 10 fF} -body {
     set library [char::libRead [casePath char_core_typ.lib]]
@@ -619,7 +816,7 @@ test char-attr-13 {an output without internal_power is found} -body {
     set end [expr {[string first "    \}\n  \}\n  cell (plest_tiehi_1)" $text] - 1}]
     set path [makeFile [string replace $text $start $end] no_power.lib]
     char::checkLiberty $path
-} -result {{plest_lsdn12_1: output Y has no internal_power with rise_power and fall_power for A}}
+} -result {{plest_lsdn12_1: output Y has no internal_power with rise_power and fall_power for A from VDD}}
 
 test char-attr-14 {a pin without its related supply is found} -body {
     set path [mutated char_core_typ.lib no_related.lib "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      function : \"0\";" "      related_ground_pin : VSS;\n      function : \"0\";"]
@@ -636,4 +833,74 @@ test char-attr-16 {typical voltages in a slow library are found} -body {
     lsort -unique [lmap problem [char::checkLiberty $path] {regsub {^plest_[a-z0-9_]+: } $problem {}}]
 } -result {{input_signal_level VDDH is at 3.3 V, expected 3.00 V at slow} {pg_pin VDD is at 1.2 V, expected 1.08 V at slow}}
 
+puts "ladder Liberty supplies and levels"
+
+test char-attr-17 {a missing VBIAS pg_pin is found} -body {
+    set text [cutBetween [slurp [ladderLibrary]] "    pg_pin (VBIAS) \{\n      voltage_name : VBIAS;\n      pg_type : primary_power;\n    \}\n    pg_pin (VSS)" "    pg_pin (VSS)"]
+    char::checkLiberty [makeFile $text no_vbias.lib]
+} -result {{plest_lsup24_1: pg_pin VBIAS is missing} {plest_lsup24_1: pin A has related_power_pin VBIAS, which is no power pg_pin of the cell} {plest_lsup24_1: internal_power of Y for A has related_pg_pin 'VBIAS', which is no power pg_pin} {plest_lsup24_1: output Y has no internal_power with rise_power and fall_power for A from VBIAS} {plest_lsup24_1: leakage_power has related_pg_pin 'VBIAS', which is no power pg_pin} {plest_lsup24_1: leakage_power has related_pg_pin 'VBIAS', which is no power pg_pin} {plest_lsup24_1: no leakage_power from VBIAS for state '!A'} {plest_lsup24_1: no leakage_power from VBIAS for state 'A'}}
+
+test char-attr-18 {a VBIAS at the wrong voltage is found} -body {
+    set path [mutatedLadder vbias_high.lib "voltage_map (VBIAS, 1.2);" "voltage_map (VBIAS, 2.4);"]
+    lsort -unique [lmap problem [char::checkLiberty $path] {regsub {^\S+: } $problem {}}]
+} -result {{pg_pin VBIAS is at 2.4 V, expected 1.20 V at typ}}
+
+test char-attr-19 {a ladder VDD at the core voltage is found} -body {
+    set path [mutatedLadder vdd_core.lib "voltage_map (VDD, 2.4);" "voltage_map (VDD, 1.2);"]
+    lsort -unique [lmap problem [char::checkLiberty $path] {regsub {^\S+: } $problem {}}]
+} -result {{pg_pin VDD is at 1.2 V, expected 2.40 V at typ}}
+
+test char-attr-20 {a core supply level at the ladder's voltage is found} -body {
+    set path [mutatedLadder vddl_high.lib "voltage_map (VDDL, 1.2);" "voltage_map (VDDL, 2.4);"]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: input_signal_level VDDL is at 2.4 V, expected 1.20 V at typ}}
+
+test char-attr-21 {a missing input_signal_level is found} -body {
+    set path [mutatedLadder no_level.lib "      input_signal_level : VDDL;\n" ""]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: pin A has input_signal_level '', expected VDDL}}
+
+test char-attr-22 {an input level that names the ladder's VDD is found} -body {
+    set path [mutatedLadder level_vdd.lib "input_signal_level : VDDL;" "input_signal_level : VDD;"]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: pin A has input_signal_level 'VDD', expected VDDL}}
+
+test char-attr-23 {a missing VDDL voltage is found} -body {
+    set path [mutatedLadder no_vddl.lib "  voltage_map (VDDL, 1.2);\n" ""]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: pin A has input_signal_level VDDL, which voltage_map lacks}}
+
+test char-attr-24 {internal power lumped into VDD, with no VBIAS group, is found} -body {
+    set text [slurp [ladderLibrary]]
+    set start [string first "        related_pg_pin : VBIAS;" $text]
+    set start [string last "      internal_power () \{" $text $start]
+    set end [string first "    \}\n  \}\n  cell (plest_tapladder_1)" $text]
+    char::checkLiberty [makeFile [string replace $text $start [expr {$end - 1}]] lumped.lib]
+} -result {{plest_lsup24_1: output Y has no internal_power with rise_power and fall_power for A from VBIAS}}
+
+test char-attr-25 {a missing VBIAS leakage state is found} -body {
+    set path [mutatedLadder no_leak.lib "    leakage_power () \{\n      when : \"A\";\n      related_pg_pin : VBIAS;" "    leakage_power () \{\n      when : \"!A\";\n      related_pg_pin : VBIAS;"]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: leakage_power from VBIAS given twice for state '!A'} {plest_lsup24_1: no leakage_power from VBIAS for state 'A'}}
+
+test char-attr-26 {leakage in a state that the inputs do not have is found} -body {
+    set path [mutatedLadder odd_state.lib "    leakage_power () \{\n      when : \"A\";\n      related_pg_pin : VDD;" "    leakage_power () \{\n      when : \"B\";\n      related_pg_pin : VDD;"]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: no leakage_power from VDD for state 'A'} {plest_lsup24_1: leakage_power from VDD for 'B', which is no state of its inputs}}
+
+test char-attr-27 {a ladder shifter marked HL is found} -body {
+    set path [mutatedLadder type_hl.lib "level_shifter_type : LH;" "level_shifter_type : HL;"]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: has level_shifter_type 'HL', expected LH}}
+
+test char-attr-28 {an output range that leaves out the ladder's VDD is found} -body {
+    set path [mutatedLadder range.lib "output_voltage_range (2.16, 2.64);" "output_voltage_range (1.08, 1.32);"]
+    char::checkLiberty $path
+} -result {{plest_lsup24_1: has output_voltage_range '1.08, 1.32', expected 2.16, 2.64}}
+
+test char-verilog-5 {the ladder's specify delays come from its typical tables} -body {
+    lindex [char::specifyLines [char::libRead [ladderLibrary]] plest_lsup24_1] 2
+} -result {		(A => Y) = (0.760, 0.777);}
+
+file delete -force [file join [temporaryDirectory] ladder]
 cleanupTests

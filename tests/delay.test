@@ -79,12 +79,31 @@ proc buffer {args} {
         input_rise 1.4e-10 input_fall 3.64e-09
         output_rise 2.4e-10 output_fall 3.84e-09
         output_before 0.0 output_between 1.2 output_after 0.0
-        supply_low -4e-11 supply_high -2e-11} $args]
+        charge_vdd_first -1.5e-14 charge_vdd_second -2e-15
+        supply_vdd_low -4e-11 supply_vdd_high -2e-11} $args]
 }
 
 proc inverter {args} {
     return [dict merge [buffer output_before 1.2 output_between 0.0 output_after 1.2 \
         output_rise 3.71e-09 output_fall 1.9e-10] $args]
+}
+
+# Measurements of a ladder shifter, VDD at 2.4 V and VBIAS at 1.2 V
+proc ladder {args} {
+    return [dict merge [buffer input_fall 1.0625e-08 output_fall 1.0825e-08 output_between 2.4 \
+        charge_vdd_first -1.2e-13 charge_vdd_second -9e-14 \
+        charge_vbias_first 4e-14 charge_vbias_second -2.5e-14 \
+        supply_vdd_low -3e-10 supply_vdd_high -5e-10 \
+        supply_vbias_low -1.5e-10 supply_vbias_high 2.8e-10] $args]
+}
+
+# Reduce measurements of a core cell at 1.2 V or of the ladder shifter at 2.4 V
+proc core_figures {found} {
+    return [delay::figures $found [delay::setup sg13g2_buf_1] {VDD 1.2} $::slew $::load]
+}
+
+proc ladder_figures {found} {
+    return [delay::figures $found [delay::setup plest_lsup24_1] {VDD 2.4 VBIAS 1.2} $::slew $::load]
 }
 
 proc rounded {figures} {
@@ -99,97 +118,98 @@ set load 10e-15
 
 # check the parts
 test delay-parse {every figure is read} -body {
-    dict get [delay::parse [read_text [file join $cases delay_good.txt]]] output_fall
-} -result 3.87395E-09
+    set found [delay::parse [read_text [file join $cases delay_good.txt]] VDD]
+    list [dict get $found output_fall] [dict get $found charge_vdd_second] [dict get $found supply_vdd_high]
+} -result {3.87395E-09 -1.65278E-14 -2.11877E-11}
 
 test delay-parse-garbled {a garbled figure fails} -body {
-    delay::parse [read_text [file join $cases delay_garbled.txt]]
+    delay::parse [read_text [file join $cases delay_garbled.txt]] VDD
 } -returnCodes error -result {figure output_fall is not a number: '3.87#395E-09'}
 
 test delay-parse-nan {a figure that is not finite fails} -body {
-    delay::parse [read_text [file join $cases delay_nan.txt]]
-} -returnCodes error -result {figure supply_high is not a number: 'nan'}
+    delay::parse [read_text [file join $cases delay_nan.txt]] VDD
+} -returnCodes error -result {figure supply_vdd_high is not a number: 'nan'}
 
 test delay-parse-truncated {output cut before the leakage sweep fails} -body {
-    delay::parse [read_text [file join $cases delay_truncated.txt]]
-} -returnCodes error -result {figure supply_low is missing from the ngspice output}
+    delay::parse [read_text [file join $cases delay_truncated.txt]] VDD
+} -returnCodes error -result {figure supply_vdd_low is missing from the ngspice output}
 
 test delay-figures {a buffer's figures} -body {
-    rounded [delay::figures [buffer] 1.2 $slew $load]
-} -result {rise_ps 100 fall_ps 200 delay_ps 200 distortion_ps -100 distortion_abs_ps 100 leakage_vdd_low_pa 40 leakage_vdd_high_pa 20 leakage_vdd_worst_pa 40}
+    rounded [core_figures [buffer]]
+} -result {rise_ps 100 fall_ps 200 delay_ps 200 distortion_ps -100 distortion_abs_ps 100 leakage_vdd_low_pa 40 leakage_vdd_high_pa 20 leakage_vdd_worst_pa 40 leakage_vdd_magnitude_pa 40 energy_vdd_rise_fj 18 energy_vdd_fall_fj 2.4}
 
 test delay-larger-fall {the larger delay is the fall} -body {
-    set figures [delay::figures [buffer output_rise 2.0e-10 output_fall 3.94e-09] 1.2 $slew $load]
+    set figures [core_figures [buffer output_rise 2.0e-10 output_fall 3.94e-09]]
     format %.1f [dict get $figures delay_ps]
 } -result 300.0
 
 test delay-larger-rise {the larger delay is the rise} -body {
-    set figures [delay::figures [buffer output_rise 4.4e-10 output_fall 3.74e-09] 1.2 $slew $load]
+    set figures [core_figures [buffer output_rise 4.4e-10 output_fall 3.74e-09]]
     list [format %.1f [dict get $figures delay_ps]] [format %.1f [dict get $figures distortion_abs_ps]]
 } -result {300.0 200.0}
 
 test delay-worst-low {the worst leakage is with the input low} -body {
-    dict get [rounded [delay::figures [buffer supply_low -5e-11 supply_high -3e-11] 1.2 $slew $load]] leakage_vdd_worst_pa
+    dict get [rounded [core_figures [buffer supply_vdd_low -5e-11 supply_vdd_high -3e-11]]] leakage_vdd_worst_pa
 } -result 50
 
 test delay-worst-high {the worst leakage is with the input high} -body {
-    dict get [rounded [delay::figures [buffer supply_low -3e-11 supply_high -5e-11] 1.2 $slew $load]] leakage_vdd_worst_pa
+    dict get [rounded [core_figures [buffer supply_vdd_low -3e-11 supply_vdd_high -5e-11]]] leakage_vdd_worst_pa
 } -result 50
 
-test delay-inverter {an inverter's rise follows the falling input} -body {
-    set figures [rounded [delay::figures [inverter] 1.2 $slew $load]]
-    list [dict get $figures rise_ps] [dict get $figures fall_ps]
-} -result {70 50}
+test delay-inverter {an inverter's rise follows the falling input, and so does its rise energy} -body {
+    set figures [rounded [core_figures [inverter]]]
+    list [dict get $figures rise_ps] [dict get $figures fall_ps] [dict get $figures energy_vdd_rise_fj] [dict get $figures energy_vdd_fall_fj]
+} -result {70 50 2.4 18}
 
 test delay-start-inside {an output starting just inside 10% of VDD is taken as low} -body {
-    dict get [rounded [delay::figures [buffer output_before 0.119] 1.2 $slew $load]] rise_ps
+    dict get [rounded [core_figures [buffer output_before 0.119]]] rise_ps
 } -result 100
 
 test delay-start-past {an output starting just past 10% of VDD fails} -body {
-    delay::figures [buffer output_before 0.121] 1.2 $slew $load
+    core_figures [buffer output_before 0.121]
 } -returnCodes error -result {output starts at 0.121 V, more than 10% of VDD from either rail}
 
 test delay-start-high-past {an output starting just below 90% of VDD fails} -body {
-    delay::figures [inverter output_before 1.079] 1.2 $slew $load
+    core_figures [inverter output_before 1.079]
 } -returnCodes error -result {output starts at 1.079 V, more than 10% of VDD from either rail}
 
 test delay-settle-inside {an edge settling just inside 10% of VDD is kept} -body {
-    dict get [rounded [delay::figures [buffer output_between 1.081] 1.2 $slew $load]] fall_ps
+    dict get [rounded [core_figures [buffer output_between 1.081]]] fall_ps
 } -result 200
 
 test delay-settle-past {an edge settling just past 10% of VDD fails} -body {
-    delay::figures [buffer output_between 1.079] 1.2 $slew $load
+    core_figures [buffer output_between 1.079]
 } -returnCodes error -result {output sits at 1.079 V after the first input edge, not within 0.12 V of 1.2 V}
 
 test delay-return-past {a second edge that does not return fails} -body {
-    delay::figures [inverter output_after 1.079] 1.2 $slew $load
+    core_figures [inverter output_after 1.079]
 } -returnCodes error -result {output sits at 1.079 V after the second input edge, not within 0.12 V of 1.2 V}
 
 test delay-window-inside {an output edge just before the next input edge is kept} -body {
     set fall [dict get [delay::timing $slew $load] fall]
-    set figures [delay::figures [buffer output_rise [expr {$fall - 1e-13}]] 1.2 $slew $load]
+    set figures [core_figures [buffer output_rise [expr {$fall - 1e-13}]]]
     format %.1f [dict get $figures rise_ps]
 } -result [format %.1f [expr {([dict get [delay::timing $slew $load] fall] - 1e-13 - 1.4e-10) * 1e12}]]
 
 test delay-window-past {an output edge just after the next input edge fails} -body {
     set fall [dict get [delay::timing $slew $load] fall]
-    delay::figures [buffer output_rise [expr {$fall + 1e-13}]] 1.2 $slew $load
+    core_figures [buffer output_rise [expr {$fall + 1e-13}]]
 } -returnCodes error -result {output rise edge at 3.5834e-09 s lies outside its window from 1e-10 to 3.5833e-09 s}
 
 test delay-window-early {an output edge before its input edge starts fails} -body {
-    delay::figures [inverter output_fall 0.99e-10] 1.2 $slew $load
+    core_figures [inverter output_fall 0.99e-10]
 } -returnCodes error -result {output fall edge at 9.9e-11 s lies outside its window from 1e-10 to 3.5833e-09 s}
 
 test delay-leakage-tiny {a leakage just above zero is kept} -body {
-    dict get [rounded [delay::figures [buffer supply_high -1e-18] 1.2 $slew $load]] leakage_vdd_high_pa
+    dict get [rounded [core_figures [buffer supply_vdd_high -1e-18]]] leakage_vdd_high_pa
 } -result 1e-06
 
 test delay-leakage-zero {a leakage of zero fails} -body {
-    delay::figures [buffer supply_high 0.0] 1.2 $slew $load
+    core_figures [buffer supply_vdd_high 0.0]
 } -returnCodes error -result {VDD supplies no current with the input high: 0 pA}
 
 test delay-leakage-reversed {a current into the supply fails} -body {
-    delay::figures [buffer supply_low 1e-18] 1.2 $slew $load
+    core_figures [buffer supply_vdd_low 1e-18]
 } -returnCodes error -result {VDD supplies no current with the input low: -1e-06 pA}
 
 test delay-options {slew and load are read in ps and fF} -body {
@@ -212,8 +232,8 @@ test delay-options-unknown {an unknown option fails} -body {
 test delay-top {the top cell is found above its subcell} -body {
     set text [read_text [file join $cases delay_hierarchy.spice]]
     set cell [delay::top $text]
-    list $cell [delay::ports $text $cell] [delay::connect [delay::ports $text $cell]]
-} -result {part_buf {X A VDD VSS} {output input supply 0}}
+    list $cell [delay::ports $text $cell] [delay::connect [delay::ports $text $cell] VDD]
+} -result {part_buf {X A VDD VSS} {output input supply_vdd 0}}
 
 test delay-top-two {a netlist with two top cells fails} -body {
     delay::top [read_text [file join $cases delay_two_tops.spice]]
@@ -224,16 +244,82 @@ test delay-top-none {a netlist without a subcircuit fails} -body {
 } -returnCodes error -result {the netlist holds 0 top-level subcircuits (), expected one}
 
 test delay-ports-unexpected {an enable port fails} -body {
-    delay::connect {A ISO Y VDD VSS}
+    delay::connect {A ISO Y VDD VSS} VDD
 } -returnCodes error -result {unexpected port ISO}
 
 test delay-ports-missing {a cell without supply fails} -body {
-    delay::connect {A Y VSS}
-} -returnCodes error -result {port for node supply is missing}
+    delay::connect {A Y VSS} VDD
+} -returnCodes error -result {port for node supply_vdd is missing}
 
 test delay-ports-twice {two outputs fail} -body {
-    delay::connect {A X Y VDD VSS}
+    delay::connect {A X Y VDD VSS} VDD
 } -returnCodes error -result {2 ports map onto node output}
+
+# check the ladder's supplies
+test delay-setup-ladder {the ladder runs on VDD24 with VBIAS at half of it and its input on the core supply} -body {
+    set setup [delay::setup plest_lsup24_1]
+    set saved [array get env SIGNOFF_VDD*]
+    array set env {SIGNOFF_VDD 1.08 SIGNOFF_VDD24 2.16}
+    set levels [delay::levels $setup]
+    foreach name {SIGNOFF_VDD SIGNOFF_VDD24} { unset -nocomplain env($name) }
+    array set env $saved
+    list [dict get $setup input] $levels
+} -result {SIGNOFF_VDD {VDD 2.16 VBIAS 1.08}}
+
+test delay-setup-core {a core cell runs on the core supply alone} -body {
+    delay::setup sg13g2_buf_4
+} -result {input SIGNOFF_VDD supplies {VDD {variable SIGNOFF_VDD share 1}}}
+
+test delay-ports-ladder {the ladder's ports map onto their own supplies} -body {
+    delay::connect {A Y VDD VBIAS VSS} {VDD VBIAS}
+} -result {input output supply_vdd supply_vbias 0}
+
+test delay-ports-no-vbias {a ladder netlist without VBIAS fails} -body {
+    delay::connect {A Y VDD VSS} {VDD VBIAS}
+} -returnCodes error -result {port for node supply_vbias is missing}
+
+test delay-parse-ladder {the ladder's figures are read for both supplies} -body {
+    set found [delay::parse [read_text [file join $cases delay_ladder.txt]] {VDD VBIAS}]
+    list [dict get $found charge_vbias_first] [dict get $found supply_vbias_high]
+} -result {4.16284E-14 2.79928E-10}
+
+test delay-parse-no-vbias {ladder output without the VBIAS current fails} -body {
+    delay::parse [read_text [file join $cases delay_ladder_no_vbias.txt]] {VDD VBIAS}
+} -returnCodes error -result {figure supply_vbias_low is missing from the ngspice output}
+
+test delay-ladder-figures {the ladder's energy and leakage come per supply, VBIAS signed} -body {
+    rounded [ladder_figures [ladder]]
+} -result {rise_ps 100 fall_ps 200 delay_ps 200 distortion_ps -100 distortion_abs_ps 100 leakage_vdd_low_pa 300 leakage_vdd_high_pa 500 leakage_vdd_worst_pa 500 leakage_vdd_magnitude_pa 500 energy_vdd_rise_fj 288 energy_vdd_fall_fj 216 leakage_vbias_low_pa 150 leakage_vbias_high_pa -280 leakage_vbias_worst_pa -280 leakage_vbias_magnitude_pa 280 energy_vbias_rise_fj -48 energy_vbias_fall_fj 30}
+
+test delay-worst-order {the worst is the greater magnitude in either order, with its sign} -body {
+    list [delay::worst 150 -280] [delay::worst -280 150] [delay::worst 280 -150] [delay::worst -150 280]
+} -result {-280 -280 280 280}
+
+test delay-worst-vbias-low {the ladder's worst VBIAS leakage is with the input low} -body {
+    dict get [rounded [ladder_figures [ladder supply_vbias_low 3e-10 supply_vbias_high -1e-10]]] leakage_vbias_worst_pa
+} -result -300
+
+test delay-worst-vbias-high {the ladder's worst VBIAS leakage is with the input high} -body {
+    dict get [rounded [ladder_figures [ladder supply_vbias_low -1e-10 supply_vbias_high 3e-10]]] leakage_vbias_worst_pa
+} -result -300
+
+test delay-vbias-zero {a VBIAS that carries no current fails} -body {
+    ladder_figures [ladder supply_vbias_low 0.0]
+} -returnCodes error -result {VBIAS supplies no current with the input low: 0 pA}
+
+test delay-vbias-tiny {a VBIAS current just off zero is kept in either sign} -body {
+    set first [rounded [ladder_figures [ladder supply_vbias_low 1e-18]]]
+    set second [rounded [ladder_figures [ladder supply_vbias_low -1e-18]]]
+    list [dict get $first leakage_vbias_low_pa] [dict get $second leakage_vbias_low_pa]
+} -result {-1e-06 1e-06}
+
+test delay-vdd-reversed-ladder {a ladder VDD that sinks current fails} -body {
+    ladder_figures [ladder supply_vdd_high 1e-12]
+} -returnCodes error -result {VDD supplies no current with the input high: -1 pA}
+
+test delay-ladder-settle {a ladder output that stops short of 90% of its 2.4 V fails} -body {
+    ladder_figures [ladder output_between 2.159]
+} -returnCodes error -result {output sits at 2.159 V after the first input edge, not within 0.24 V of 2.4 V}
 
 # run the bench on broken simulator output
 test delay-run-garbled {garbled ngspice output fails the run} -body {
@@ -246,7 +332,7 @@ test delay-run-truncated {ngspice output without leakage fails the run} -body {
     set folder [fake_ngspice truncated [file join $cases delay_truncated.txt] 0]
     lassign [run_bench truncated $netlist {} {} $folder] status output message
     list $status [printed $output] $message
-} -result {1 {} {delay: figure supply_low is missing from the ngspice output}}
+} -result {1 {} {delay: figure supply_vdd_low is missing from the ngspice output}}
 
 test delay-run-silent {no ngspice output at all fails the run} -body {
     set folder [fake_ngspice silent "" 0]
@@ -276,6 +362,26 @@ test delay-run-netlist {a missing netlist fails the run} -body {
     list $status [printed $output] $message
 } -match glob -result {1 {} {delay: cannot read */absent.spice}}
 
+set ladder_case [file join $cases char_lsup24.spice]
+
+test delay-run-ladder {the ladder's figures are printed for VDD and VBIAS} -body {
+    set folder [fake_ngspice ladder [file join $cases delay_ladder.txt] 0]
+    lassign [run_bench ladder $ladder_case {} {} $folder] status output message
+    set figures [printed $output]
+    list $status [lindex [split $output \n] 0] [dict get $figures leakage_vbias_high_pa] [dict get $figures energy_vbias_rise_fj] $message
+} -result {0 {delay: plest_lsup24_1 at corner typ, VDD 2.4 V, VBIAS 1.2 V, input to 1.20 V, 50 ps slew, 10 fF load} -279.9 -49.95 {}}
+
+test delay-run-no-vbias {ladder output without the VBIAS current fails the run} -body {
+    set folder [fake_ngspice no_vbias [file join $cases delay_ladder_no_vbias.txt] 0]
+    lassign [run_bench no_vbias $ladder_case {} {} $folder] status output message
+    list $status [printed $output] $message
+} -result {1 {} {delay: figure supply_vbias_low is missing from the ngspice output}}
+
+test delay-run-no-vdd24 {a ladder run without the ladder supply fails} -body {
+    lassign [run_bench no_vdd24 $ladder_case {} {SIGNOFF_VDD24 ""}] status output message
+    list $status [printed $output] $message
+} -result {1 {} {delay: SIGNOFF_VDD24 is not set}}
+
 # measure the extracted down-shifter
 puts "delay: simulating plest_lsdn12_1 at tt, 25 C, 50 ps and 10 fF"
 lassign [run_bench extracted $netlist] status output message
@@ -284,7 +390,7 @@ puts "delay: bench gave [dict get [dict merge {rise_ps none fall_ps none} $measu
 
 test delay-extracted {the bench measures the extracted netlist} -body {
     list $status [lsort [dict keys $measured]] $message
-} -result {0 {delay_ps distortion_abs_ps distortion_ps fall_ps leakage_vdd_high_pa leakage_vdd_low_pa leakage_vdd_worst_pa rise_ps} {}}
+} -result {0 {delay_ps distortion_abs_ps distortion_ps energy_vdd_fall_fj energy_vdd_rise_fj fall_ps leakage_vdd_high_pa leakage_vdd_low_pa leakage_vdd_magnitude_pa leakage_vdd_worst_pa rise_ps} {}}
 
 test delay-extracted-positive {no printed figure but the distortion is zero or negative} -body {
     set bad {}
@@ -294,10 +400,15 @@ test delay-extracted-positive {no printed figure but the distortion is zero or n
     set bad
 } -result {}
 
-# Return a table of CELL from the Liberty text as {index_1 index_2 rows}.
-proc liberty_table {text cell table} {
+# Return a table of CELL from the Liberty text as {index_1 index_2 rows}, the
+# first one after the text AFTER where it is given.
+proc liberty_table {text cell table {after ""}} {
     set start [string first "cell ($cell)" $text]
     if {$start < 0} { error "no cell $cell in the Liberty" }
+    if {$after ne ""} {
+        set start [string first $after $text $start]
+        if {$start < 0} { error "no '$after' in cell $cell" }
+    }
     set start [string first "$table (" $text $start]
     set values [string first "values (" $text $start]
     set end [string first ");" $text $values]
@@ -313,8 +424,8 @@ proc liberty_table {text cell table} {
     return [list [split [string map {" " ""} $first] ,] [split [string map {" " ""} $second] ,] $rows]
 }
 
-proc liberty_point {text cell table slew load} {
-    lassign [liberty_table $text $cell $table] slews loads rows
+proc liberty_point {text cell table slew load {after ""}} {
+    lassign [liberty_table $text $cell $table $after] slews loads rows
     set row [lsearch -exact -real $slews $slew]
     set column [lsearch -exact -real $loads $load]
     if {$row < 0 || $column < 0} { error "no grid point at $slew ns and $load pF in $table" }
@@ -349,5 +460,66 @@ test delay-liberty-leakage {the leakage agrees with the Liberty's leakage_power 
     puts "delay: leakage $low and $high pA, Liberty [expr {$power_low / 1.2}] and [expr {$power_high / 1.2}] pA"
     list [expr {abs($low * 1.2 / $power_low - 1.0) < 0.02}] [expr {abs($high * 1.2 / $power_high - 1.0) < 0.02}]
 } -result {1 1}
+
+# check the ladder shifter against its built typical Liberty, supply by supply
+set ladder_netlist [file join $root build extracted plest_lsup24_1.spice]
+set ladder_liberty [file join $root build lib plest_ladder_typ_1p20V_25C.lib]
+puts "delay: simulating plest_lsup24_1 at 63.3 ps and 17.3 fF against its typical Liberty"
+lassign [run_bench ladder_liberty $ladder_netlist {-slew_ps 63.3 -load_ff 17.3}] ladder_status ladder_output ladder_message
+set ladder_grid [printed $ladder_output]
+
+test delay-ladder-extracted {the bench measures the extracted ladder shifter} -body {
+    list $ladder_status [lsort [dict keys $ladder_grid]] $ladder_message
+} -result {0 {delay_ps distortion_abs_ps distortion_ps energy_vbias_fall_fj energy_vbias_rise_fj energy_vdd_fall_fj energy_vdd_rise_fj fall_ps leakage_vbias_high_pa leakage_vbias_low_pa leakage_vbias_magnitude_pa leakage_vbias_worst_pa leakage_vdd_high_pa leakage_vdd_low_pa leakage_vdd_magnitude_pa leakage_vdd_worst_pa rise_ps} {}}
+
+test delay-ladder-liberty-delay {the ladder's delays agree with its cell_rise and cell_fall within 2%} -body {
+    set text [read_text $ladder_liberty]
+    set result {}
+    foreach {figure table} {rise_ps cell_rise fall_ps cell_fall} {
+        set expected [liberty_point $text plest_lsup24_1 $table 0.0633 0.0173]
+        puts "delay: ladder $figure [dict get $ladder_grid $figure], Liberty [format %.2f $expected] ps"
+        lappend result [expr {abs([dict get $ladder_grid $figure] / $expected - 1.0) < 0.02}]
+    }
+    set result
+} -result {1 1}
+
+test delay-ladder-liberty-energy {each supply's energy agrees with its own internal_power within 3% or 1 fJ} -body {
+    set text [read_text $ladder_liberty]
+    set result {}
+    foreach supply {VDD VBIAS} volts {2.4 1.2} {
+        set name [string tolower $supply]
+        foreach edge {rise fall} {
+            set table [liberty_point $text plest_lsup24_1 ${edge}_power 0.0633 0.0173 "related_pg_pin : $supply;\n        rise_power"]
+
+            # The bench counts the load's charge, which the table leaves out.
+            if {$supply eq "VDD" && $edge eq "rise"} {
+                set table [expr {$table + 17.3 * $volts * $volts}]
+            }
+            set measured [dict get $ladder_grid energy_${name}_${edge}_fj]
+            puts "delay: ladder $supply $edge energy $measured fJ, Liberty [format %.2f $table] fJ"
+            lappend result [expr {abs($measured - $table) <= max(0.03 * abs($table), 1.0)}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+test delay-ladder-liberty-leakage {each supply's leakage agrees with its own leakage_power within 2%} -body {
+    set text [read_text $ladder_liberty]
+    set start [string first "cell (plest_lsup24_1)" $text]
+    set cell [string range $text $start [string first "\n  cell (" $text [expr {$start + 1}]]]
+    set result {}
+    foreach supply {VDD VBIAS} volts {2.4 1.2} {
+        set name [string tolower $supply]
+        foreach state {low high} when {!A A} {
+            if {![regexp "when : \"$when\";\\s*related_pg_pin : $supply;\\s*value : (\\S+);" $cell -> power]} {
+                error "no leakage_power of $supply when $when"
+            }
+            set measured [dict get $ladder_grid leakage_${name}_${state}_pa]
+            puts "delay: ladder $supply leakage $measured pA with the input $state, Liberty [expr {$power / $volts}] pA"
+            lappend result [expr {abs($measured * $volts / $power - 1.0) < 0.02}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
 
 cleanupTests

@@ -29,15 +29,16 @@ proc run_results {name mode args} {
     global env work cases
     set folder [file join $work $name]
     file delete -force $folder
-    foreach cell {plest_lsdn12_1 sg13g2_inv_1} {
+    foreach cell {plest_lsdn12_1 plest_lsup24_1 sg13g2_inv_1} {
         write_text [file join $folder extracted $cell.spice] "* stand-in\n"
     }
     set env(RESULTS_FAKE) $mode
     set arguments [dict merge [list \
-        -cells plest_lsdn12_1 -kit sg13g2_inv_1 \
+        -cells {plest_lsdn12_1 plest_lsup24_1} -kit sg13g2_inv_1 \
         -extracted [file join $folder extracted] -work [file join $folder runs] \
         -bench [file join $cases delay_results_bench.tcl] \
-        -lef [file join $cases delay_results.lef] -kit_lef [file join $cases delay_results.lef] \
+        -lef [list [file join $cases delay_results.lef] [file join $cases char_ladder.lef]] \
+        -kit_lef [file join $cases delay_results.lef] \
         -output [file join $folder results.md] -run "make results" -workers 2] $args]
     set status [catch {results::main $arguments} message]
     unset env(RESULTS_FAKE)
@@ -78,40 +79,87 @@ test results-area-unit {a SIZE with a unit attached fails} -body {
     results::area $lef unit_1
 } -returnCodes error -result {macro unit_1 has a garbled SIZE line: 'SIZE 0.96um BY 3.78 ;'}
 
+set core_output "delay: plest_lsdn12_1\nrise_ps = 128.0\nfall_ps = 249.0\ndistortion_ps = -121.0\nleakage_vdd_low_pa = 46.3\nleakage_vdd_high_pa = 21.19\nenergy_vdd_rise_fj = 5.355\nenergy_vdd_fall_fj = 19.83\n"
+set vbias_output "leakage_vbias_low_pa = 156.8\nleakage_vbias_high_pa = -279.9\nenergy_vbias_rise_fj = -49.95\nenergy_vbias_fall_fj = 30.57\n"
+
 test results-collect {figures are read and progress lines skipped} -body {
-    results::collect "delay: plest_lsdn12_1\nrise_ps = 128.0\nfall_ps = 249.0\ndistortion_ps = -121.0\nleakage_vdd_low_pa = 46.3\nleakage_vdd_high_pa = 21.19\n"
-} -result {rise_ps 128.0 fall_ps 249.0 distortion_ps -121.0 leakage_vdd_low_pa 46.3 leakage_vdd_high_pa 21.19}
+    results::collect $core_output VDD
+} -result {rise_ps 128.0 fall_ps 249.0 distortion_ps -121.0 leakage_vdd_low_pa 46.3 leakage_vdd_high_pa 21.19 energy_vdd_rise_fj 5.355 energy_vdd_fall_fj 19.83}
 
 test results-collect-missing {a missing figure fails} -body {
-    results::collect "rise_ps = 128.0\nfall_ps = 249.0\ndistortion_ps = -121.0\nleakage_vdd_low_pa = 46.3\n"
+    results::collect [string map {"leakage_vdd_high_pa = 21.19\n" ""} $core_output] VDD
 } -returnCodes error -result {figure leakage_vdd_high_pa is missing from the bench output}
 
+test results-collect-energy {a missing energy fails} -body {
+    results::collect [string map {"energy_vdd_fall_fj = 19.83\n" ""} $core_output] VDD
+} -returnCodes error -result {figure energy_vdd_fall_fj is missing from the bench output}
+
+test results-collect-vbias {the ladder's VBIAS figures are read} -body {
+    dict get [results::collect $core_output$vbias_output {VDD VBIAS}] leakage_vbias_high_pa
+} -result -279.9
+
+test results-collect-no-vbias {a ladder run without its VBIAS figures fails} -body {
+    results::collect [string map {"leakage_vbias_low_pa = 156.8\n" ""} $core_output$vbias_output] {VDD VBIAS}
+} -returnCodes error -result {figure leakage_vbias_low_pa is missing from the bench output}
+
 test results-collect-garbled {a garbled figure fails} -body {
-    results::collect "rise_ps = 12x8\n"
+    results::collect "rise_ps = 12x8\n" VDD
 } -returnCodes error -result {figure rise_ps is not a number: '12x8'}
 
 test results-current {currents keep three digits and never print as zero} -body {
     lmap value {1904.4 46.31 1.288 0.01234 1e-06} { results::current $value }
 } -result {1904 46.3 1.29 0.0123 1e-06}
 
-test results-corners {the corners agree with the signoff configuration} -body {
-    set text [read_text [file join $root signoff plest_core.toml]]
-    set found {}
-    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
-        regexp -line {^name = "(\w+)"} $block -> name
-        regexp -line {^process = "(\w+)"} $block -> process
-        regexp -line {^vdd = ([0-9.]+)} $block -> vdd
-        regexp -line {^temp = (-?[0-9]+)} $block -> temp
-        regexp {vddh = ([0-9.]+)} $block -> vddh
-        dict set found $name [list $process $temp [format %.2f $vdd] [format %.2f $vddh]]
+test results-current-negative {a current that the supply sinks keeps its sign and digits} -body {
+    lmap value {-279.9 -46.31 -1.288 -0.01234} { results::current $value }
+} -result {-280 -46.3 -1.29 -0.0123}
+
+test results-supply-kind {each supply of the bench is named, and an unknown one fails} -body {
+    set kinds {}
+    foreach cell {sg13g2_inv_1 plest_lsup24_1} {
+        dict for {port supply} [dict get [delay::setup $cell] supplies] { lappend kinds "$port [results::supply_kind $supply]" }
     }
-    set expected {}
-    dict for {name values} $results::corners {
-        dict set expected $name [list [dict get $values process] [dict get $values temp] \
-            [format %.2f [dict get $values vdd]] [format %.2f [dict get $values vddh]]]
+    list $kinds [catch {results::supply_kind {variable SIGNOFF_VDD24 share 0.4}} message] $message
+} -result {{{VDD core} {VDD 2.4 V ladder} {VBIAS ladder bias}} 1 {no name for a supply at 0.4 of SIGNOFF_VDD24}}
+
+test results-area-second {an area is found in the second LEF, and a cell in neither fails} -body {
+    set texts [dict create first.lef $lef second.lef [read_text [file join $cases char_ladder.lef]]]
+    list [format %.4f [results::find_area $texts plest_lsup24_1]] \
+        [catch {results::find_area $texts plest_lsup24_2} message] $message
+} -result {29.0304 1 {no SIZE for macro plest_lsup24_2 in first.lef, second.lef}}
+
+test results-area-garbled-first {a garbled SIZE in the first LEF fails before the second is read} -body {
+    set texts [dict create first.lef $lef second.lef "MACRO garbled_1\n  SIZE 0.96 BY 3.78 ;\nEND garbled_1\n"]
+    results::find_area $texts garbled_1
+} -returnCodes error -result {first.lef: macro garbled_1 has a garbled SIZE line: 'SIZE 0.96 3.78 ;'}
+
+test results-corners {the corners agree with the core and ladder configurations} -body {
+    set verdicts {}
+    foreach configuration {plest_core.toml plest_ladder.toml} {
+        set text [read_text [file join $root signoff $configuration]]
+        set found {}
+        foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+            set values {}
+            foreach {key pattern} {
+                name {(?n)^name = "(\w+)"} process {(?n)^process = "(\w+)"} temp {(?n)^temp = (-?[0-9]+)}
+                vdd {(?n)^vdd = ([0-9.]+)} vddh {vddh = ([0-9.]+)} vdd24 {vdd24 = ([0-9.]+)} vbias {vbias = ([0-9.]+)}
+            } {
+                if {![regexp $pattern $block -> value]} { error "$configuration: a corner has no $key" }
+                dict set values $key $value
+            }
+            dict with values {}
+            dict set found $name [list $process $temp [format %.2f $vdd] [format %.2f $vddh] [format %.2f $vdd24] [format %.2f $vbias]]
+        }
+        set expected {}
+        dict for {name values} $results::corners {
+            dict set expected $name [list [dict get $values process] [dict get $values temp] \
+                [format %.2f [dict get $values vdd]] [format %.2f [dict get $values vddh]] \
+                [format %.2f [dict get $values vdd24]] [format %.2f [dict get $values vbias]]]
+        }
+        lappend verdicts [expr {$found eq $expected ? "agree" : "$configuration $found, results.tcl $expected"}]
     }
-    expr {$found eq $expected ? "agree" : "configuration $found, results.tcl $expected"}
-} -result agree
+    set verdicts
+} -result {agree agree}
 
 test results-options-unknown {an unknown option fails} -body {
     results::options {-cell plest_lsdn12_1}
@@ -132,19 +180,26 @@ test results-page-generated {the page names its generator and the run} -body {
 
 test results-page-rows {each cell and corner gets its own run's figures} -body {
     rows [read_text $page]
-} -result {{plest_lsdn12_1 18.14 3.30 120.0 25.0 95.0 3.30 14.5} {sg13g2_inv_1 3.63 1.20 120.0 25.0 95.0 3.30 12.5} {plest_lsdn12_1 18.14 3.00 108.0 125.0 -17.0 3.00 14.5} {sg13g2_inv_1 3.63 1.08 108.0 125.0 -17.0 3.00 12.5}}
+} -result {{plest_lsdn12_1 18.14 3.30 1.20 120.0 25.0 95.0} {plest_lsup24_1 29.03 1.20 2.40 120.0 25.0 95.0} {sg13g2_inv_1 3.63 1.20 1.20 120.0 25.0 95.0} {plest_lsdn12_1 {VDD (core)} 1.20 24.00 14.00 3.30 14.5} {plest_lsup24_1 {VDD (2.4 V ladder)} 2.40 24.00 14.00 3.30 14.5} {plest_lsup24_1 {VBIAS (ladder bias)} 1.20 -25.00 0.50 1.20 -1.20} {sg13g2_inv_1 {VDD (core)} 1.20 24.00 12.00 3.30 12.5} {plest_lsdn12_1 18.14 3.00 1.08 108.0 125.0 -17.0} {plest_lsup24_1 29.03 1.08 2.16 108.0 125.0 -17.0} {sg13g2_inv_1 3.63 1.08 1.08 108.0 125.0 -17.0} {plest_lsdn12_1 {VDD (core)} 1.08 21.60 14.00 3.00 14.5} {plest_lsup24_1 {VDD (2.4 V ladder)} 2.16 21.60 14.00 3.00 14.5} {plest_lsup24_1 {VBIAS (ladder bias)} 1.08 -125.00 0.50 1.08 -1.08} {sg13g2_inv_1 {VDD (core)} 1.08 21.60 12.00 3.00 12.5}}
+
+test results-page-intro {the page names the compared cells as a sentence does} -body {
+    regexp {data input \(plest_lsdn12_1 and plest_lsup24_1\) with the kit's sg13g2_inv_1, so} [read_text $page]
+} -result 1
 
 test results-page-broken {a bench that fails at one corner fails the page} -body {
     lassign [run_results broken broken] status message path
     list $status $message [file exists $path]
 } -result {1 {plest_lsdn12_1 at slow: the bench failed: delay: ngspice failed (stand-in)
+plest_lsup24_1 at slow: the bench failed: delay: ngspice failed (stand-in)
 sg13g2_inv_1 at slow: the bench failed: delay: ngspice failed (stand-in)} 0}
 
 test results-page-garbled {garbled bench output fails the page} -body {
     lassign [run_results garbled garbled -kit {}] status message path
     list $status $message [file exists $path]
 } -result {1 {plest_lsdn12_1 at typ: figure rise_ps is not a number: '1.2.3'
-plest_lsdn12_1 at slow: figure rise_ps is not a number: '1.2.3'} 0}
+plest_lsdn12_1 at slow: figure rise_ps is not a number: '1.2.3'
+plest_lsup24_1 at typ: figure rise_ps is not a number: '1.2.3'
+plest_lsup24_1 at slow: figure rise_ps is not a number: '1.2.3'} 0}
 
 test results-page-short {bench output without a figure fails the page} -body {
     lassign [run_results short short -cells {}] status message path
@@ -155,7 +210,13 @@ sg13g2_inv_1 at slow: figure leakage_vdd_high_pa is missing from the bench outpu
 test results-page-macro {a cell missing from the LEF fails the page} -body {
     lassign [run_results macro good -cells plest_lsdn12_2] status message path
     list $status $message
-} -match glob -result {1 {*: no SIZE for macro plest_lsdn12_2 in the LEF}}
+} -match glob -result {1 {no SIZE for macro plest_lsdn12_2 in */delay_results.lef, */char_ladder.lef}}
+
+test results-page-no-vbias {a ladder run without its VBIAS figures fails the page} -body {
+    lassign [run_results no_vbias no_vbias] status message path
+    list $status $message [file exists $path]
+} -result {1 {plest_lsup24_1 at typ: figure leakage_vbias_low_pa is missing from the bench output
+plest_lsup24_1 at slow: figure leakage_vbias_low_pa is missing from the bench output} 0}
 
 test results-page-no-netlist {a cell without an extracted netlist fails the page} -body {
     lassign [run_results extracted good -extracted [file join $work absent]] status message path

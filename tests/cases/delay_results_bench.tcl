@@ -21,3 +21,13 @@ puts "leakage_vdd_low_pa = $env(SIGNOFF_VDDH)"
 if {$mode ne "short"} {
     puts "leakage_vdd_high_pa = [string length $cell].5"
 }
+puts "energy_vdd_rise_fj = [expr {$env(SIGNOFF_VDD24) * 10}]"
+puts "energy_vdd_fall_fj = [string length $cell]"
+
+# the ladder's bias, which sinks current with the input high
+if {$cell eq "plest_lsup24_1" && $mode ne "no_vbias"} {
+    puts "leakage_vbias_low_pa = $env(SIGNOFF_VBIAS)"
+    puts "leakage_vbias_high_pa = -$env(SIGNOFF_VBIAS)"
+    puts "energy_vbias_rise_fj = -$env(SIGNOFF_TEMP)"
+    puts "energy_vbias_fall_fj = 0.5"
+}

@@ -8,7 +8,7 @@ The cells sit in rows of three kinds, each with its own SITE and its own library
 | --- | --- | --- | --- |
 | core | plest_site | 1.2 V core supply | lef/plest_core.lef, lib/plest_core_*.lib |
 | high | plest_hv_site | 3.3 V periphery | not built yet |
-| ladder | plest_ladder_site | 2.4 V periphery | not built yet |
+| ladder | plest_ladder_site | 2.4 V periphery | lef/plest_ladder.lef, lib/plest_ladder_*.lib |
 
 The core library holds these cells now:
 
@@ -21,6 +21,16 @@ The core library holds these cells now:
 
 Core cells share their rows with the kit's sg13g2_stdcell cells and abut them on both sides.
 
+The ladder library holds these cells:
+
+| Cell | Function | Pins |
+| --- | --- | --- |
+| plest_lsup24_1 | Y = A, input from the 1.2 V core, output on the 2.4 V ladder supply | A, Y, VDD, VBIAS, VSS |
+| plest_tapladder_1 | row-end cell that ties both wells, lifts VBIAS to Metal4 and clamps it | VDD, VBIAS, VSS |
+| plest_fillladder_1, plest_fillladder_2, plest_fillladder_4 | fillers with tie strips and the VBIAS track | VDD, VBIAS, VSS |
+
+A ladder row carries VBIAS, half of its VDD, on a Metal2 track at mid-height. Feed VBIAS from a source that is either at half of the ladder supply or switched off (high impedance) whenever the ladder supply is up, and that can sink current as well as deliver it, because the shifter's upper half returns charge into VBIAS on every output edge. plest_tapladder_1 holds a floating VBIAS within 1.65 V of both rails while the ladder cells are idle, but it cannot drain the charge of switching cells, so hold the ladder inputs still while VBIAS floats. No cell can hold VBIAS against a source that drives it near 0 V while VDD is at 2.4 V, and the ladder cells are then overstressed. doc/lsup24_design.md describes the shifter and doc/tapladder_clamp.md the clamp.
+
 ## Setting up
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen, ngspice, KLayout with its Python module in `$PYTHON_EXE`, OpenSTA, Yosys, Tcl with tcllib, and the sign-off command `signoff`. The project needs `signoff`: it judges every cell against the kit's DRC and LVS, re-simulates the Liberty files and runs the project's benches.
@@ -30,7 +40,7 @@ On a fresh clone, these two commands are the whole set-up:
 | Command | Does |
 | --- | --- |
 | `make` | builds every layout, the LEF, the extracted netlists and the Liberty and Verilog files, copies LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes the comparison table doc/results.md |
-| `make check` | builds into build/ only, runs the project's own tests, then `signoff run signoff/plest_core.toml` whole, and fails when either fails |
+| `make check` | builds into build/ only, runs the project's own tests, then `signoff run` whole on signoff/plest_core.toml and signoff/plest_ladder.toml, and fails when either fails |
 
 `make check` never writes into lef/, lib/ or verilog/, so signoff compares the committed views with the ones just built.
 
