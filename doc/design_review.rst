@@ -29,7 +29,7 @@ First review
      - sg13_hv gates see more than 3.3 V at a 3.6 V periphery, and the high cells were not in the stress bench.
      - medium
      - The stress bench runs on every cell with sg13_hv devices with a 3.3 V limit on gate pairs; the +10% periphery case stays pending until a rating above 3.3 V is cited.
-     - plest_lsdn12_1: the spec rows ``lsdn12_stress_hv_gate``, ``lsdn12_stress_hv_gate_high``, ``lsdn12_stress_hv_ds`` and ``lsdn12_stress_hv_short`` in signoff/plest_core.toml, run by bench/stress.tcl on the extracted netlist. The +10% periphery row stays pending. The high cells: pending rows of the high library issue.
+     - plest_lsdn12_1: the spec rows ``lsdn12_stress_hv_gate``, ``lsdn12_stress_hv_gate_high``, ``lsdn12_stress_hv_ds`` and ``lsdn12_stress_hv_short`` in signoff/plest_core.toml, run by bench/stress.tcl on the extracted netlist. The +10% periphery row stays pending. The same bench found that a fast 3.3 V input edge couples through the input pair and drives the sg13_lv inverter's gate beyond both rails (2.22 V gate-source at worst), so ``lsdn12_stress_lv_limit`` and ``lsdn12_stress_lv_target`` are pending rows until the cell is changed. The high cells: pending rows of the high library issue.
    * - R4
      - A late or missing VBIAS puts the clean ladder in the bias fault's state on every power-up where VDD24 leads.
      - high
