@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
-LIBRARIES := plest_core plest_ladder
+LIBRARIES := plest_core plest_ladder plest_high
 
 .PHONY: all views check test signoff clean
 
@@ -11,6 +11,7 @@ all: views results
 include layout/layout.mk
 GDS := $(CORE_CELLS:%=build/gds/%.gds)
 LADDER_GDS := $(LADDER_CELLS:%=build/gds/%.gds)
+HIGH_GDS := $(HIGH_CELLS:%=build/gds/%.gds)
 include char/char.mk
 include bench/bench.mk
 
@@ -21,8 +22,10 @@ $(RESULTS_CELLS:%=build/extracted/%.spice): build/char/extracted.stamp
 views: cells liberty
 	cp build/lef/plest_core.lef lef/plest_core.lef
 	cp build/lef/plest_ladder.lef lef/plest_ladder.lef
+	cp build/lef/plest_high.lef lef/plest_high.lef
 	cp build/lib/plest_core_*.lib lib/
 	cp build/lib/plest_ladder_*.lib lib/
+	cp build/lib/plest_high_*.lib lib/
 	cp build/verilog/plest.v verilog/plest.v
 
 # Run the project's tests, then sign off every library

@@ -3,8 +3,8 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 
-RESULTS_CELLS := plest_lsdn12_1 plest_lsup24_1
-RESULTS_LEF := lef/plest_core.lef lef/plest_ladder.lef
+RESULTS_CELLS := plest_lsdn12_1 plest_lsup24_1 plest_isolo_1
+RESULTS_LEF := lef/plest_core.lef lef/plest_ladder.lef lef/plest_high.lef
 RESULTS_KIT := sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4
 RESULTS_SOURCES := $(addprefix bench/,common.tcl delay.tcl results.tcl)
 

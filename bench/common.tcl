@@ -1,7 +1,7 @@
 # Shared bench procs
 
 namespace eval bench {
-    namespace export setting voltage read_text ports simulate parse
+    namespace export setting voltage read_text write_text seed ports simulate parse
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -28,6 +28,23 @@ proc bench::read_text {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+proc bench::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Return the corner's seed from SIGNOFF_SEED, or FALLBACK without one.
+proc bench::seed {fallback} {
+    global env
+    if {![info exists env(SIGNOFF_SEED)] || [string trim $env(SIGNOFF_SEED)] eq ""} {
+        return $fallback
+    }
+    set value [string trim $env(SIGNOFF_SEED)]
+    if {![string is integer -strict $value]} { error "SIGNOFF_SEED is not an integer: $value" }
+    return $value
 }
 
 # Return the port list of CELL's .subckt line in the netlist text.

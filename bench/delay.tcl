@@ -10,11 +10,18 @@ namespace eval delay {
     # core supply. A signed supply may deliver or sink current, as VBIAS does
     # between the ladder's halves. The ladder's output takes over 4 ns to
     # fall at ss, -40 C and a 1.944 V supply, so it settles for longer.
+    # A cell with several inputs lists each with the level (low or high) that
+    # lets the others control the output, and is held there while another
+    # input switches. A supply marked through only passes through the cell,
+    # so it must carry no current beyond the simulator's floor.
     variable cells {
         plest_lsdn12_1 {input SIGNOFF_VDDH supplies {VDD {variable SIGNOFF_VDD share 1}}}
         plest_lsup24_1 {input SIGNOFF_VDD window 10e-9 supplies {
             VDD {variable SIGNOFF_VDD24 share 1}
             VBIAS {variable SIGNOFF_VDD24 share 0.5 signed 1}}}
+        plest_isolo_1 {input SIGNOFF_VDDH inputs {A high ISO low} supplies {
+            VDD {variable SIGNOFF_VDDH share 1}
+            VDDL {variable SIGNOFF_VDD share 1 through 1}}}
     }
     variable core {input SIGNOFF_VDD supplies {VDD {variable SIGNOFF_VDD share 1}}}
 
@@ -25,6 +32,10 @@ namespace eval delay {
     variable window_per_farad 4e4
     variable longest_step 1e-12
     variable rail_share 0.1
+
+    # A supply that nothing in the cell uses reads exactly 0 in ngspice. The
+    # floor lies decades below the off current of any one device, even at -40 C.
+    variable through_floor_pa 1e-6
     variable seed 1
 
     variable edge_figures {input_rise input_fall output_rise output_fall
@@ -36,16 +47,23 @@ proc delay::fail {message} {
     exit 1
 }
 
-# Read the optional slew and load from the command line.
+# Read the optional slew, load, switching input and netlist from the command line.
 proc delay::options {arguments} {
     variable slew
     variable load
-    set result [dict create slew $slew load $load]
-    if {[llength $arguments] % 2} { error "usage: delay.tcl ?-slew_ps PS? ?-load_ff FF?" }
+    set result [dict create slew $slew load $load input A netlist ""]
+    if {[llength $arguments] % 2} {
+        error "usage: delay.tcl ?-slew_ps PS? ?-load_ff FF? ?-input PIN? ?-netlist PATH?"
+    }
     foreach {option value} $arguments {
         switch -- $option {
             -slew_ps { set key slew; set scale 1e-12 }
             -load_ff { set key load; set scale 1e-15 }
+            -input - -netlist {
+                if {[string trim $value] eq ""} { error "$option needs a value" }
+                dict set result [string range $option 1 end] $value
+                continue
+            }
             default { error "unknown option $option" }
         }
         if {![regexp $bench::number $value] || $value <= 0} {
@@ -93,6 +111,21 @@ proc delay::setup {cell} {
     return $core
 }
 
+# Return the inputs of a cell that stay put while PIN switches, each with
+# the level that it is held at.
+proc delay::held {setup cell pin} {
+    set inputs [expr {[dict exists $setup inputs] ? [dict get $setup inputs] : {A high}}]
+    set pin [string toupper $pin]
+    if {![dict exists $inputs $pin]} {
+        error "cell $cell has no input $pin, its inputs are [join [dict keys $inputs] {, }]"
+    }
+    set result [dict remove $inputs $pin]
+    dict for {port level} $result {
+        if {$level ni {low high}} { error "input $port of cell $cell is held at '$level', expected low or high" }
+    }
+    return $result
+}
+
 # Return the voltage of each supply of a setup at the corner.
 proc delay::levels {setup} {
     set result {}
@@ -107,28 +140,70 @@ proc delay::node {port} {
     return supply_[string tolower $port]
 }
 
-# Map each port onto a bench node.
-proc delay::connect {ports supplies} {
+# Name the node of an input that is held.
+proc delay::held_node {port} {
+    return held_[string tolower $port]
+}
+
+# Map each port onto a bench node, INPUT onto the switching one and each
+# port of HELD onto a node of its own.
+proc delay::connect {ports supplies {input A} {held {}}} {
     set nodes {}
     foreach port $ports {
         set name [string toupper $port]
         if {$name in $supplies} {
             lappend nodes [node $name]
-            continue
-        }
-        switch -- $name {
-            A { lappend nodes input }
-            X - Y { lappend nodes output }
-            VSS { lappend nodes 0 }
-            default { error "unexpected port $port" }
+        } elseif {$name eq $input} {
+            lappend nodes input
+        } elseif {[dict exists $held $name]} {
+            lappend nodes [held_node $name]
+        } else {
+            switch -- $name {
+                X - Y { lappend nodes output }
+                VSS { lappend nodes 0 }
+                default { error "unexpected port $port" }
+            }
         }
     }
-    foreach needed [concat input output [lmap supply $supplies {node $supply}] 0] {
+
+    # the cell table's inputs must all be ports of the netlist
+    foreach name [concat [expr {$input eq "A" ? {} : $input}] [dict keys $held]] {
+        if {[lsearch -exact -nocase $ports $name] < 0} {
+            error "the cell table names input $name, which the netlist does not have"
+        }
+    }
+    set held_nodes [lmap name [dict keys $held] {held_node $name}]
+    foreach needed [concat input output [lmap supply $supplies {node $supply}] $held_nodes 0] {
         set count [llength [lsearch -all -exact $nodes $needed]]
         if {$count == 0} { error "port for node $needed is missing" }
         if {$count > 1} { error "$count ports map onto node $needed" }
     }
     return $nodes
+}
+
+# Return a copy of a netlist with each MOS line of a schematic (CDL) made a
+# subcircuit call, because the kit's devices are subcircuits in ngspice, or
+# "" when the netlist has none.
+proc delay::instances {text} {
+    set lines [split $text \n]
+    set changed 0
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        if {![string match -nocase m* $line]} continue
+
+        # the model may sit on a continuation line
+        set joined $line
+        for {set next [expr {$index + 1}]} {$next < $count && [string index [lindex $lines $next] 0] eq "+"} {incr next} {
+            append joined " [string range [lindex $lines $next] 1 end]"
+        }
+        set words [regexp -all -inline {\S+} $joined]
+        if {[regexp -nocase {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $words 5]]} {
+            lset lines $index X$line
+            set changed 1
+        }
+    }
+    return [expr {$changed ? [join $lines \n] : ""}]
 }
 
 # Place the two input edges and the simulation steps.
@@ -166,7 +241,7 @@ proc delay::settling {setup} {
     return [expr {[dict exists $setup window] ? [dict get $setup window] : $window}]
 }
 
-proc delay::deck {cell header netlist nodes levels vin slew load seed} {
+proc delay::deck {cell header netlist nodes levels vin slew load seed {held {}}} {
     set timing [timing $slew $load [settling [setup $cell]]]
     dict with timing {}
     set vout [dict get $levels VDD]
@@ -177,6 +252,9 @@ proc delay::deck {cell header netlist nodes levels vin slew load seed} {
         "XDUT $nodes $cell"]
     dict for {port volts} $levels {
         lappend lines "V[string toupper [node $port]] [node $port] 0 $volts"
+    }
+    dict for {port volts} $held {
+        lappend lines "V[string toupper [held_node $port]] [held_node $port] 0 $volts"
     }
     lappend lines \
         [format "VINPUT input 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" \
@@ -238,6 +316,7 @@ proc delay::worst {first second} {
 # Check the edges and reduce the measurements to the printed figures.
 proc delay::figures {found setup levels slew load} {
     variable rail_share
+    variable through_floor_pa
     set timing [timing $slew $load [settling $setup]]
     set vdd [dict get $levels VDD]
     dict with found {}
@@ -289,10 +368,15 @@ proc delay::figures {found setup levels slew load} {
     dict for {port supply} [dict get $setup supplies] {
         set name [string tolower $port]
         set signed [expr {[dict exists $supply signed] && [dict get $supply signed]}]
+        set through [expr {[dict exists $supply through] && [dict get $supply through]}]
         set leakages {}
         foreach state {low high} {
             set leakage [expr {0.0 - [set supply_${name}_$state] * 1e12}]
-            if {$leakage == 0 || (!$signed && $leakage < 0)} {
+            if {$through} {
+                if {abs($leakage) > $through_floor_pa} {
+                    error "$port passes through the cell but carries [format %.3g $leakage] pA with the input $state"
+                }
+            } elseif {$leakage == 0 || (!$signed && $leakage < 0)} {
                 error "$port supplies no current with the input $state: [format %.3g $leakage] pA"
             }
             dict set leakages $state $leakage
@@ -320,29 +404,44 @@ proc delay::main {arguments} {
     set options [options $arguments]
     set folder [setting SIGNOFF_DIR]
     set header [file normalize [setting SIGNOFF_HEADER]]
-    set netlist [file normalize [setting SIGNOFF_NETLIST]]
-    if {[info exists env(SIGNOFF_SEED)] && [string trim $env(SIGNOFF_SEED)] ne ""} {
-        set seed [string trim $env(SIGNOFF_SEED)]
-        if {![string is integer -strict $seed]} { error "SIGNOFF_SEED is not an integer: $seed" }
-    }
+    set netlist [dict get $options netlist]
+    if {$netlist eq ""} { set netlist [setting SIGNOFF_NETLIST] }
+    set netlist [file normalize $netlist]
+    set seed [seed $seed]
     set text [read_text $netlist]
     set cell [top $text]
     set setup [setup $cell]
+    set input [string toupper [dict get $options input]]
+    set held [held $setup $cell $input]
     set levels [levels $setup]
     set vin [voltage [dict get $setup input]]
     set slew [dict get $options slew]
     set load [dict get $options load]
     set supplies {}
     dict for {port volts} $levels { lappend supplies "$port [format %.4g $volts] V" }
-    puts [format "delay: %s at corner %s, %s, input to %s V, %.4g ps slew, %.4g fF load" $cell \
+    set held_levels {}
+    set held_text {}
+    dict for {port level} $held {
+        dict set held_levels $port [expr {$level eq "high" ? $vin : 0}]
+        lappend held_text "$port held at [dict get $held_levels $port] V"
+    }
+    set drive [expr {[dict size $held] ? "input $input to $vin V, [join $held_text {, }]" : "input to $vin V"}]
+    puts [format "delay: %s at corner %s, %s, %s, %.4g ps slew, %.4g fF load" $cell \
         [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {?}}] \
-        [join $supplies {, }] $vin [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+        [join $supplies {, }] $drive [expr {$slew * 1e12}] [expr {$load * 1e15}]]
 
-    # write the deck
-    set nodes [connect [ports $text $cell] [dict keys $levels]]
+    # write the deck, with a schematic's devices made subcircuit calls
+    set nodes [connect [ports $text $cell] [dict keys $levels] $input $held]
     file mkdir $folder
+    set copy [instances $text]
+    if {$copy ne ""} {
+        set netlist [file join [file normalize $folder] delay_cell.spice]
+        set handle [open $netlist w]
+        puts -nonewline $handle $copy
+        close $handle
+    }
     set handle [open [file join $folder delay.sp] w]
-    puts -nonewline $handle [deck $cell $header $netlist $nodes $levels $vin $slew $load $seed]
+    puts -nonewline $handle [deck $cell $header $netlist $nodes $levels $vin $slew $load $seed $held_levels]
     close $handle
 
     # simulate and print the figures

@@ -12,11 +12,15 @@ namespace eval stress {
     namespace import ::bench::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Ports of each cell: input and its high level, output, supplies, ground.
-    # A port marked half sits at half the level of the port that it names.
+    # Ports of each cell: inputs and their high level, output, supplies, ground.
+    # A port marked half sits at half the level of the port that it names. In
+    # a cell with several inputs each one switches in turn, while the others
+    # are held at the level (low or high) that lets it control the output.
     variable cells {
         plest_lsdn12_1 {A {input SIGNOFF_VDDH} Y output VDD {supply SIGNOFF_VDD} VSS ground}
         plest_lsup24_1 {A {input SIGNOFF_VDD} Y output VDD {supply SIGNOFF_VDD24} VBIAS {half VDD} VSS ground}
+        plest_isolo_1 {A {input SIGNOFF_VDDH high} ISO {input SIGNOFF_VDDH low} Y output
+            VDD {supply SIGNOFF_VDDH} VDDL {supply SIGNOFF_VDD} VSS ground}
     }
 
     variable models {
@@ -34,6 +38,7 @@ namespace eval stress {
     }
     variable longest_step 2e-12
     variable steps_per_ramp 25
+    variable rail_share 0.1
 
     # Power-up cases of the ladder
     variable ramp_cases {together late floating}
@@ -218,12 +223,43 @@ proc stress::connect {cell ports} {
         lappend nodes $node
         dict set roles $node $role
     }
-    foreach role {input output} {
-        set count 0
-        dict for {node entry} $roles { if {[lindex $entry 0] eq $role} { incr count } }
-        if {$count != 1} { error "cell $cell has $count ports of kind $role, expected one" }
+    set count 0
+    dict for {node entry} $roles { if {[lindex $entry 0] eq "output"} { incr count } }
+    if {$count != 1} { error "cell $cell has $count ports of kind output, expected one" }
+
+    # every input of a cell with several needs its held level
+    set inputs [inputs $roles]
+    if {![llength $inputs]} { error "cell $cell has 0 ports of kind input, expected at least one" }
+    if {[llength $inputs] > 1} {
+        foreach node $inputs {
+            set held [lindex [dict get $roles $node] 2]
+            if {$held ni {low high}} {
+                error "input [string toupper $node] of cell $cell is held at '$held', expected low or high"
+            }
+        }
     }
     return [dict create nodes $nodes roles $roles]
+}
+
+# Return the input nodes in port order.
+proc stress::inputs {roles} {
+    set result {}
+    dict for {node entry} $roles {
+        if {[lindex $entry 0] eq "input"} { lappend result $node }
+    }
+    return $result
+}
+
+# Return the source lines that hold every input but INPUT at its level.
+proc stress::held {roles levels input} {
+    set lines {}
+    foreach node [inputs $roles] {
+        if {$node eq $input} continue
+        set level 0
+        if {[lindex [dict get $roles $node] 2] eq "high"} { set level [dict get $levels $node] }
+        lappend lines "VHOLD_[string toupper $node] $node 0 $level"
+    }
+    return $lines
 }
 
 # Resolve the level of every driven node from the corner's settings.
@@ -361,15 +397,15 @@ proc stress::deck {title includes instances sources saved measures timing extra}
     return [join $lines \n]\n
 }
 
-# Return the transient deck of case NAME.
-proc stress::transient_deck {cell header copy connection levels slew load saved measures} {
+# Return the transient deck of one case, switching INPUT or else the first input.
+proc stress::transient_deck {cell header copy connection levels slew load saved measures {input ""}} {
     set roles [dict get $connection roles]
-    set input [node $roles input]
+    if {$input eq ""} { set input [node $roles input] }
     set output [node $roles output]
     set high [dict get $levels $input]
     set timing [timing $slew $load]
     dict with timing {}
-    set sources [concat [supplies $roles $levels] [list \
+    set sources [concat [supplies $roles $levels] [held $roles $levels $input] [list \
         [format "VINPUT %s 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" $input \
             $rise [expr {$rise + $ramp}] $high $fall $high [expr {$fall + $ramp}]] \
         [format "CLOAD %s 0 %.6g" $output $load]]]
@@ -409,6 +445,7 @@ proc stress::ramp_deck {name cell clamp header copies connection clamp_nodes lev
     set input [node $roles input]
     set output [node $roles output]
     set bias [node $roles half]
+    set sources [held $roles $levels $input]
     set supply [string tolower [lindex [dict get $roles $bias] 1]]
     set timing [ramp_timing]
     dict with timing {}
@@ -416,7 +453,6 @@ proc stress::ramp_deck {name cell clamp header copies connection clamp_nodes lev
     # ramp the bias port's supply and hold the others
     set top [dict get $levels $supply]
     set half [dict get $levels $bias]
-    set sources {}
     dict for {node role} $roles {
         if {[lindex $role 0] eq "supply" && $node ne $supply} {
             lappend sources "V[string toupper $node] $node 0 [dict get $levels $node]"
@@ -606,12 +642,16 @@ proc stress::table {title devices records offenders} {
         lappend ranked [linsert $record end [lsearch -exact $pairs [lindex $record 1]]]
     }
     set ranked [lsort -integer -index 0 [lsort -integer -index end $ranked]]
+
+    # widen the case column for cases named after their input
+    set width 14
+    foreach record $records { set width [expr {max($width, [string length [lindex $record 2]])}] }
     set lines [list \
         "* $title" \
         "* Generated by bench/stress.tcl. Values are the largest over each case, in volts, at the time in ns." \
         "* Gate-bulk counts accumulation only: bulk minus gate for nMOS, gate minus bulk for pMOS. A gate-bulk voltage with the channel inverted is not counted, because the channel then shields the oxide, and a negative value means that the gate never accumulated." \
         "* Drain-bulk and source-bulk are reverse junction voltages: drain or source minus bulk for nMOS, bulk minus drain or source for pMOS." \
-        [format "%-24s %-14s %8s %8s %-4s %-14s %9s %10s %s" device model l_um w_um pair case value_v time_ns note]]
+        [format "%-24s %-14s %8s %8s %-4s %-*s %9s %10s %s" device model l_um w_um pair $width case value_v time_ns note]]
     foreach record $ranked {
         lassign $record index pair case value time
         set device [lindex $devices $index]
@@ -623,10 +663,10 @@ proc stress::table {title devices records offenders} {
         } else {
             set time [format %.4f [expr {$time * 1e9}]]
         }
-        lappend lines [string trimright [format "%-24s %-14s %8s %8s %-4s %-14s %9.4f %10s %s" \
+        lappend lines [string trimright [format "%-24s %-14s %8s %8s %-4s %-*s %9.4f %10s %s" \
             [dict get $device cell]/[dict get $device name] [dict get $device model] \
             [length_text [dict get $device l]] [length_text [dict get $device w]] \
-            $pair $case $value $time [join $notes {, }]]]
+            $pair $width $case $value $time [join $notes {, }]]]
     }
     dict for {index value} $offenders {
         set device [lindex $devices $index]
@@ -635,16 +675,6 @@ proc stress::table {title devices records offenders} {
             [dict get $device l] $value]
     }
     return [join $lines \n]\n
-}
-
-# Read the corner's seed.
-proc stress::read_seed {} {
-    variable seed
-    global env
-    if {[info exists env(SIGNOFF_SEED)] && [string trim $env(SIGNOFF_SEED)] ne ""} {
-        set seed [string trim $env(SIGNOFF_SEED)]
-        if {![string is integer -strict $seed]} { error "SIGNOFF_SEED is not an integer: $seed" }
-    }
 }
 
 # Read a netlist and return {cell ports devices copy}.
@@ -656,15 +686,9 @@ proc stress::load {path} {
     return [list $cell $ports $devices $copy]
 }
 
-proc stress::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Run one deck and return its measurements and data rows.
 proc stress::run {folder name text} {
-    write [file join $folder $name.sp] $text
+    write_text [file join $folder $name.sp] $text
     set log [simulate $folder $name.sp]
     foreach pattern {{simulation\(s\) aborted} {Timestep too small} {singular matrix}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $log problem]} {
@@ -676,27 +700,55 @@ proc stress::run {folder name text} {
     return [list [results $log] $rows]
 }
 
-# Run the five transient cases and return their records.
+# Check that the output of a case sat near one rail before the second input
+# edge and near the other at the end, so that the held inputs let it switch.
+proc stress::switched {case first second rail} {
+    variable rail_share
+    set margin [expr {$rail_share * $rail}]
+    foreach {start end} [list $first $second $second $first] {
+        if {abs($start) <= $margin && abs($end - $rail) <= $margin} return
+    }
+    error [format "output of case %s sits at %.3f V before the second edge and %.3f V at the end, not at opposite rails of 0 and %.4g V, so a held input blocks it" \
+        $case $first $second $rail]
+}
+
+# Run the five transient cases, once for each input of a cell with several,
+# and return their records.
 proc stress::transients {folder header cell connection levels devices} {
     variable cases
     set roles [dict get $connection roles]
+    set inputs [inputs $roles]
     lassign [measures $devices] saved lines
     set records {}
-    foreach {name slew load} $cases {
-        set start [clock milliseconds]
-        set deck [transient_deck $cell $header [file join $folder stress_cell.spice] $connection $levels \
-            $slew $load $saved $lines]
-        lassign [run $folder stress_$name $deck] found rows
-        set records [concat $records [collect $found $devices $name]]
+    foreach input $inputs {
+        foreach {name slew load} $cases {
+            set start [clock milliseconds]
+            if {[llength $inputs] > 1} {
+                set case [string toupper $input]:$name
+                set deck_name stress_${input}_$name
+            } else {
+                set case $name
+                set deck_name stress_$name
+            }
+            set deck [transient_deck $cell $header [file join $folder stress_cell.spice] $connection $levels \
+                $slew $load $saved $lines $input]
+            lassign [run $folder $deck_name $deck] found rows
+            set records [concat $records [collect $found $devices $case]]
 
-        # show whether the output settled before each edge
-        set settled {}
-        foreach key {stress_output_first stress_output_second} {
-            if {![dict exists $found $key]} { error "measurement $key is missing in case $name" }
-            lappend settled [format %.3f [lindex [dict get $found $key] 0]]
+            # show whether the output settled before each edge
+            set settled {}
+            foreach key {stress_output_first stress_output_second} {
+                if {![dict exists $found $key]} { error "measurement $key is missing in case $case" }
+                lappend settled [format %.3f [lindex [dict get $found $key] 0]]
+            }
+            puts [format "stress: case %s, %s points, output at %s V before the second edge and at the end, %.1f s" \
+                $case $rows [join $settled { and }] [expr {([clock milliseconds] - $start) / 1000.0}]]
+            if {[llength $inputs] > 1} {
+                if {![dict exists $levels vdd]} { error "cell $cell has no VDD to judge its output by" }
+                switched $case {*}[lmap key {stress_output_first stress_output_second} {
+                    lindex [dict get $found $key] 0}] [dict get $levels vdd]
+            }
         }
-        puts [format "stress: case %s, %s points, output at %s V before the second edge and at the end, %.1f s" \
-            $name $rows [join $settled { and }] [expr {([clock milliseconds] - $start) / 1000.0}]]
     }
     return $records
 }
@@ -775,7 +827,8 @@ proc stress::main {arguments} {
     set netlist [dict get $options netlist]
     if {$netlist eq ""} { set netlist [setting SIGNOFF_NETLIST] }
     set netlist [file normalize $netlist]
-    read_seed
+    variable seed
+    set seed [seed $seed]
     lassign [load $netlist] cell ports devices copy
     set connection [connect $cell $ports]
     set levels [levels [dict get $connection roles]]
@@ -785,7 +838,7 @@ proc stress::main {arguments} {
     dict for {node level} $levels { lappend supplies "[string toupper $node] $level V" }
     puts "stress: $cell at corner $corner, $temperature C, [join $supplies {, }], [llength $devices] devices"
     file mkdir $folder
-    write [file join $folder stress_cell.spice] $copy
+    write_text [file join $folder stress_cell.spice] $copy
     set devices [attach $devices xdut $cell $ports [dict get $connection nodes]]
 
     # simulate
@@ -797,7 +850,7 @@ proc stress::main {arguments} {
         set clamp_path [file normalize [dict get $options clamp]]
         lassign [load $clamp_path] clamp clamp_ports clamp_devices clamp_copy
         set clamp_nodes [clamp_nodes $clamp $clamp_ports $cell $ports $connection]
-        write [file join $folder stress_clamp.spice] $clamp_copy
+        write_text [file join $folder stress_clamp.spice] $clamp_copy
         puts "stress: clamp $clamp from $clamp_path, [llength $clamp_devices] devices"
         set devices [concat $devices [attach $clamp_devices xclamp $clamp $clamp_ports $clamp_nodes]]
         lassign [ramps $folder $header $cell $clamp $connection $clamp_nodes $levels $devices] records bias
@@ -813,8 +866,10 @@ proc stress::main {arguments} {
     set title "stress of $cell at corner $corner, $temperature C, [join $supplies {, }]"
     if {$ramps} { append title ", power-up cases" }
     set table [file join $folder stress_table.txt]
-    write $table [table $title $devices $records $offenders]
-    puts [format "stress: %d cases in %.1f s, table in %s" [expr {$ramps ? 3 : 5}] \
+    write_text $table [table $title $devices $records $offenders]
+    set runs [llength $stress::ramp_cases]
+    if {!$ramps} { set runs [expr {[llength [inputs [dict get $connection roles]]] * [llength $stress::cases] / 3}] }
+    puts [format "stress: %d cases in %.1f s, table in %s" $runs \
         [expr {([clock milliseconds] - $started) / 1000.0}] $table]
     summary $devices $worst $offenders
 

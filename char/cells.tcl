@@ -77,5 +77,35 @@ namespace eval char {
             kind fill
             pins {}
         }
+        plest_isolo_1 {
+            row high
+            kind logic
+            pins {
+                A {direction input power VDD ground VSS}
+                ISO {direction input power VDD ground VSS}
+                Y {direction output power VDD ground VSS function "A & !ISO"}
+            }
+            isolation {enable ISO data A}
+        }
+        plest_taphv_1 {
+            row high
+            kind tap
+            pins {}
+        }
+        plest_fillhv_1 {
+            row high
+            kind fill
+            pins {}
+        }
+        plest_fillhv_2 {
+            row high
+            kind fill
+            pins {}
+        }
+        plest_fillhv_4 {
+            row high
+            kind fill
+            pins {}
+        }
     }
 }

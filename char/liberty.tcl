@@ -160,6 +160,9 @@ proc char::cellLines {name data area corner} {
             "    input_voltage_range ([join [lmap value [dict get $shifter input] {number $value}] {, }]);" \
             "    output_voltage_range ([join [lmap value [dict get $shifter output] {number $value}] {, }]);"
     }
+    if {[dict exists $entry isolation]} {
+        lappend lines "    is_isolation_cell : true;"
+    }
 
     # Leakage: the worst state, then each state and supply
     if {[dict exists $data leakage]} {
@@ -199,6 +202,13 @@ proc char::cellLines {name data area corner} {
         if {$direction eq "input"} {
             if {[dict exists $entry shifter] && $pin in [dict get $entry shifter data]} {
                 lappend lines "      level_shifter_data_pin : true;"
+            }
+            if {[dict exists $entry isolation]} {
+                foreach {attribute key} {isolation_cell_enable_pin enable isolation_cell_data_pin data} {
+                    if {$pin in [dict get $entry isolation $key]} {
+                        lappend lines "      $attribute : true;"
+                    }
+                }
             }
             if {[dict exists $pinEntry level]} {
                 lappend lines "      input_signal_level : [levelVoltage $name $pin];"

@@ -28,19 +28,33 @@ proc ::plest::rule {name} {
     return [dict get $rules $name]
 }
 
+# Return a contact-to-gate distance, Cnt.f unless a larger one is given
+proc ::plest::gate_gap {{gap {}}} {
+    if {$gap eq ""} {
+        return [rule Cnt.f]
+    }
+    if {![string is double -strict $gap] || $gap < [rule Cnt.f] - 1e-6} {
+        error "contact-to-gate distance $gap is below Cnt.f ([rule Cnt.f])"
+    }
+    return $gap
+}
+
 # Return the length of a device's diffusion along x
-proc ::plest::mos_length {length {fingers 1}} {
+proc ::plest::mos_length {length {fingers 1} {gap {}}} {
     set size $template::contact_size
-    set end [expr {[rule Cnt.c] + $size + [rule Cnt.f]}]
-    set inner [expr {2 * [rule Cnt.f] + $size}]
+    set gap [gate_gap $gap]
+    set end [expr {[rule Cnt.c] + $size + $gap}]
+    set inner [expr {2 * $gap + $size}]
     return [snap [expr {2 * $end + $fingers * $length + ($fingers - 1) * $inner}]]
 }
 
-# Draw a MOS with vertical gates from its diffusion's lower-left corner
-proc ::plest::mos {kind x y w l {fingers 1}} {
+# Draw a MOS with vertical gates from its diffusion's lower-left corner. A
+# gap larger than Cnt.f between contacts and gates lets a strip of shorter
+# gates keep the gate pitch of a strip of longer ones.
+proc ::plest::mos {kind x y w l {fingers 1} {gap {}}} {
     variable device_layers
     set contact_enclosure [rule Cnt.c]
-    set contact_to_gate [rule Cnt.f]
+    set contact_to_gate [gate_gap $gap]
     set gate_endcap [rule Gat.c]
     set metal_endcap [rule M1.c1]
     if {![dict exists $device_layers $kind]} {
@@ -53,7 +67,7 @@ proc ::plest::mos {kind x y w l {fingers 1}} {
     dict with device_layers $kind {}
 
     # Paint diffusion
-    set right [expr {$x + [mos_length $l $fingers]}]
+    set right [expr {$x + [mos_length $l $fingers $contact_to_gate]}]
     paint $diffusion $x $y $right [expr {$y + $w}]
 
     # Paint contact columns and gates from left to right

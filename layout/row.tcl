@@ -42,7 +42,12 @@ proc ::plest::nwell {{raise {}}} {
     variable kind
     set bottom [template::row $kind nwell_bottom]
     set overhang $template::nwell_overhang
-    paint nwell [expr {-$overhang}] $bottom [expr {$width + $overhang}] $template::nwell_top
+    set top $template::nwell_top
+    if {$kind eq "high"} {
+        set overhang $template::hv_nwell_overhang
+        set top $template::hv_nwell_top
+    }
+    paint nwell [expr {-$overhang}] $bottom [expr {$width + $overhang}] $top
     foreach span $raise {
         lassign $span x1 x2 higher
         if {$x1 < 0 || $x2 > $width || $higher <= $bottom} {
@@ -82,12 +87,19 @@ proc ::plest::thick_oxide_inset {} {
     return [expr {max($template::thkox_inset, $template::tie_half_height + [rule TGO.b])}]
 }
 
-# Add ThickGateOx across both side edges, as high rows need
-proc ::plest::thick_oxide_band {y1 y2} {
+# Add ThickGateOx across both side edges, as high rows need; by default
+# from the VSS margin to past the NWell tie under VDD (TGO.a)
+proc ::plest::thick_oxide_band {{y1 {}} {y2 {}}} {
     variable width
     variable kind
     if {$kind ne "high"} {
         error "a ThickGateOx band across the side edges is for high rows"
+    }
+    if {$y1 eq ""} {
+        set y1 $template::thkox_vss_margin
+    }
+    if {$y2 eq ""} {
+        set y2 [expr {$template::row_height + $template::tie_half_height + [rule TGO.a]}]
     }
     if {$y1 < $template::thkox_vss_margin - 1e-6} {
         error "ThickGateOx from $y1, closer than $template::thkox_vss_margin to VSS"
@@ -155,4 +167,20 @@ proc ::plest::tie_columns {centre left right} {
         paint nsc [expr {$centre - $size / 2.0}] $y [expr {$centre + $size / 2.0}] [expr {$y + $size}]
     }
     paint metal1 [expr {$centre - $metal}] [expr {$bottom + $enclosure}] [expr {$centre + $metal}] $height
+}
+
+# Draw a plain cell's frame for its row kind: the NWell, the pSD band, the
+# high rows' ThickGateOx band, both rails, the tie strips and any track
+proc ::plest::frame {} {
+    variable kind
+    nwell
+    psd_band
+    if {$kind eq "high"} {
+        thick_oxide_band
+    }
+    rails
+    ties
+    if {[template::row $kind track] ne ""} {
+        track
+    }
 }

@@ -40,9 +40,11 @@ namespace eval ::plest::template {
     variable thkox_overhang 0.27
     variable thkox_vss_margin 0.43
 
-    # High-row device window
-    variable hv_diffusion_bottom 0.70
+    # High-row device window and NWell
+    variable hv_diffusion_bottom 0.77
     variable hv_diffusion_top 3.20
+    variable hv_nwell_top 4.55
+    variable hv_nwell_overhang 0.62
 
     # The kit's numbers above are read by template/kit_heights.py from
     # $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds at
@@ -62,8 +64,15 @@ namespace eval ::plest::template {
     # (sg13g2_buf_2, sg13g2_decap_4) reach 0.16 um past their edge, so the
     # diffusion needs 0.16 + 0.31 (pSD.b) + 0.18 (Magic's growth) from it.
     #
-    # The high-row NWell edge splits the 1.26 um window evenly: nMOS up to
-    # 1.33 um, 0.62 um to the well (NW.d1), pMOS from 2.57 um (NW.c1).
+    # The high-row NWell edge leaves nMOS up to 1.33 um, 0.62 um to the well
+    # (NW.d1), and pMOS from 2.57 um (NW.c1). A thick gate needs 0.34 um of
+    # ThickGateOx around it (TGO.c), so nMOS starts at 0.77 um, not at the
+    # 0.70 um that the diffusion alone (TGO.a) would allow.
+    #
+    # The NWell tie under VDD lies inside ThickGateOx, where the NWell must
+    # enclose it by 0.62 um (NW.e1), so the high-row NWell reaches that far
+    # past the tie above the top edge and past both side edges. Abutted
+    # high cells share that well, and high rows meet other rows on VSS only.
 }
 
 # Kit numbers that the template takes: kit_heights.py key -> value in um

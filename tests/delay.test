@@ -106,6 +106,17 @@ proc ladder_figures {found} {
     return [delay::figures $found [delay::setup plest_lsup24_1] {VDD 2.4 VBIAS 1.2} $::slew $::load]
 }
 
+# Measurements of the isolation cell from A at 3.3 V, VDDL passing through
+proc isolation {args} {
+    return [dict merge [buffer output_between 3.3 \
+        charge_vdd_first -4e-13 charge_vdd_second -3e-13 supply_vdd_low -3e-13 supply_vdd_high -6e-13 \
+        charge_vddl_first 0.0 charge_vddl_second 0.0 supply_vddl_low 0.0 supply_vddl_high 0.0] $args]
+}
+
+proc isolation_figures {found} {
+    return [delay::figures $found [delay::setup plest_isolo_1] {VDD 3.3 VDDL 1.2} $::slew $::load]
+}
+
 proc rounded {figures} {
     set result {}
     foreach {name value} $figures { lappend result $name [format %.4g $value] }
@@ -321,6 +332,102 @@ test delay-ladder-settle {a ladder output that stops short of 90% of its 2.4 V f
     ladder_figures [ladder output_between 2.159]
 } -returnCodes error -result {output sits at 2.159 V after the first input edge, not within 0.24 V of 2.4 V}
 
+# check the isolation cell's inputs and its pass-through supply
+test delay-options-input {the switching input and the netlist are read, A by default} -body {
+    list [dict get [delay::options {}] input] [dict get [delay::options {-input ISO -netlist cell.cdl}] input] \
+        [dict get [delay::options {-input ISO -netlist cell.cdl}] netlist]
+} -result {A ISO cell.cdl}
+
+test delay-options-input-empty {an empty input name fails} -body {
+    delay::options {-input {}}
+} -returnCodes error -result {-input needs a value}
+
+test delay-held {each input is held at the level that lets the other switch the output} -body {
+    set setup [delay::setup plest_isolo_1]
+    list [delay::held $setup plest_isolo_1 A] [delay::held $setup plest_isolo_1 iso] \
+        [delay::held [delay::setup plest_lsdn12_1] plest_lsdn12_1 A] [delay::held [delay::setup sg13g2_inv_1] sg13g2_inv_1 A]
+} -result {{ISO low} {A high} {} {}}
+
+test delay-held-unknown {an input that the cell table does not list fails} -body {
+    delay::held [delay::setup plest_isolo_1] plest_isolo_1 EN
+} -returnCodes error -result {cell plest_isolo_1 has no input EN, its inputs are A, ISO}
+
+test delay-held-single {a second input on a single-input cell fails} -body {
+    delay::held [delay::setup plest_lsdn12_1] plest_lsdn12_1 ISO
+} -returnCodes error -result {cell plest_lsdn12_1 has no input ISO, its inputs are A}
+
+test delay-held-garbled {a held level other than low or high fails} -body {
+    delay::held {input SIGNOFF_VDDH inputs {A high ISO 0} supplies {}} plest_test_1 A
+} -returnCodes error -result {input ISO of cell plest_test_1 is held at '0', expected low or high}
+
+test delay-ports-isolation {the isolation cell's ports map onto the switching and held nodes from either input} -body {
+    list [delay::connect {A ISO Y VDD VDDL VSS} {VDD VDDL} A {ISO low}] \
+        [delay::connect {A ISO Y VDD VDDL VSS} {VDD VDDL} ISO {A high}]
+} -result {{input held_iso output supply_vdd supply_vddl 0} {held_a input output supply_vdd supply_vddl 0}}
+
+test delay-ports-no-iso {a held input that the netlist lacks fails} -body {
+    delay::connect {A Y VDD VDDL VSS} {VDD VDDL} A {ISO low}
+} -returnCodes error -result {the cell table names input ISO, which the netlist does not have}
+
+test delay-ports-no-iso-switching {a switching input that the netlist lacks fails} -body {
+    delay::connect {A Y VDD VDDL VSS} {VDD VDDL} ISO {A high}
+} -returnCodes error -result {the cell table names input ISO, which the netlist does not have}
+
+test delay-ports-no-vddl {a supply of the cell table that the netlist lacks fails} -body {
+    delay::connect {A ISO Y VDD VSS} {VDD VDDL} A {ISO low}
+} -returnCodes error -result {port for node supply_vddl is missing}
+
+test delay-deck-held {the deck holds ISO at 0 V while A switches and A at its high level while ISO switches} -body {
+    set result {}
+    foreach {nodes held} {{input held_iso output supply_vdd supply_vddl 0} {ISO 0}
+            {held_a input output supply_vdd supply_vddl 0} {A 3.3}} {
+        set deck [delay::deck plest_isolo_1 header.spice cell.spice $nodes {VDD 3.3 VDDL 1.2} 3.3 $slew $load 1 $held]
+        lappend result [lsearch -all -inline -regexp [split $deck \n] {^(XDUT|VHELD|VSUPPLY|VINPUT)}]
+    }
+    set result
+} -result {{{XDUT input held_iso output supply_vdd supply_vddl 0 plest_isolo_1} {VSUPPLY_VDD supply_vdd 0 3.3} {VSUPPLY_VDDL supply_vddl 0 1.2} {VHELD_ISO held_iso 0 0} {VINPUT input 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 3.58333e-09 3.3 3.66667e-09 0)}} {{XDUT held_a input output supply_vdd supply_vddl 0 plest_isolo_1} {VSUPPLY_VDD supply_vdd 0 3.3} {VSUPPLY_VDDL supply_vddl 0 1.2} {VHELD_A held_a 0 3.3} {VINPUT input 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 3.58333e-09 3.3 3.66667e-09 0)}}}
+
+test delay-instances {a schematic's MOS lines become subcircuit calls, the model found on a continuation line too} -body {
+    delay::instances ".subckt part A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.6u\nMP0 Y A\n+ VDD VDD sg13_hv_pmos w=1u l=0.5u\nCW Y VSS 1f\n.ends"
+} -result ".subckt part A Y VDD VSS\nXMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.6u\nXMP0 Y A\n+ VDD VDD sg13_hv_pmos w=1u l=0.5u\nCW Y VSS 1f\n.ends"
+
+test delay-instances-extracted {an extracted netlist is left as it is} -body {
+    delay::instances [read_text [file join $cases delay_hierarchy.spice]]
+} -result {}
+
+test delay-through-zero {a supply that passes through and carries nothing gives zero figures} -body {
+    set figures [rounded [isolation_figures [isolation]]]
+    list [dict get $figures leakage_vddl_low_pa] [dict get $figures leakage_vddl_worst_pa] [dict get $figures leakage_vddl_magnitude_pa] \
+        [dict get $figures energy_vddl_rise_fj] [dict get $figures energy_vddl_fall_fj] [dict get $figures leakage_vdd_worst_pa]
+} -result {0 0 0 0 0 0.6}
+
+test delay-through-inside {a pass-through current just inside the floor is kept as measured, in either sign} -body {
+    set first [rounded [isolation_figures [isolation supply_vddl_low -0.9e-18]]]
+    set second [rounded [isolation_figures [isolation supply_vddl_high 0.9e-18]]]
+    list [dict get $first leakage_vddl_low_pa] [dict get $second leakage_vddl_high_pa]
+} -result {9e-07 -9e-07}
+
+test delay-through-past {a pass-through current just past the floor fails} -body {
+    isolation_figures [isolation supply_vddl_low -1.1e-18]
+} -returnCodes error -result {VDDL passes through the cell but carries 1.1e-06 pA with the input low}
+
+test delay-through-past-negative {a pass-through current just past the floor into the supply fails} -body {
+    isolation_figures [isolation supply_vddl_high 1.1e-18]
+} -returnCodes error -result {VDDL passes through the cell but carries -1.1e-06 pA with the input high}
+
+test delay-through-coupling {a pass-through supply's charge is reported as its energy} -body {
+    set figures [rounded [isolation_figures [isolation charge_vddl_first -1e-15 charge_vddl_second 5e-16]]]
+    list [dict get $figures energy_vddl_rise_fj] [dict get $figures energy_vddl_fall_fj]
+} -result {1.2 -0.6}
+
+test delay-used-zero {the isolation cell's VDD, which it uses, still fails when it carries nothing} -body {
+    isolation_figures [isolation supply_vdd_high 0.0]
+} -returnCodes error -result {VDD supplies no current with the input high: 0 pA}
+
+test delay-held-blocking {an output that a wrongly held input keeps low fails} -body {
+    isolation_figures [isolation output_between 0.0 output_rise 3.6e-09]
+} -returnCodes error -result {output sits at 0.0 V after the first input edge, not within 0.33 V of 3.3 V}
+
 # run the bench on broken simulator output
 test delay-run-garbled {garbled ngspice output fails the run} -body {
     set folder [fake_ngspice garbled [file join $cases delay_garbled.txt] 0]
@@ -381,6 +488,95 @@ test delay-run-no-vdd24 {a ladder run without the ladder supply fails} -body {
     lassign [run_bench no_vdd24 $ladder_case {} {SIGNOFF_VDD24 ""}] status output message
     list $status [printed $output] $message
 } -result {1 {} {delay: SIGNOFF_VDD24 is not set}}
+
+# run the isolation cell's schematic from each input, with -netlist in
+# place of the extracted netlist that signoff names
+set isolation_cdl [file join $root cells plest_isolo_1 plest_isolo_1.cdl]
+set isolation_extracted [file join $root build extracted plest_isolo_1.spice]
+
+test delay-run-input-unknown {an input that the cell does not have fails the run} -body {
+    lassign [run_bench isolation_unknown $isolation_extracted [list -netlist $isolation_cdl -input EN]] status output message
+    list $status [printed $output] $message
+} -result {1 {} {delay: cell plest_isolo_1 has no input EN, its inputs are A, ISO}}
+
+test delay-run-no-vddl {a netlist without the VDDL of the cell table fails the run} -body {
+    lassign [run_bench isolation_no_vddl $isolation_extracted \
+        [list -netlist [file join $cases delay_isolo_no_vddl.spice]]] status output message
+    list $status [printed $output] $message
+} -result {1 {} {delay: port for node supply_vddl is missing}}
+
+test delay-run-no-iso {a netlist without the ISO of the cell table fails the run} -body {
+    lassign [run_bench isolation_no_iso $isolation_extracted \
+        [list -netlist [file join $cases delay_isolo_no_iso.spice] -input ISO]] status output message
+    list $status [printed $output] $message
+} -result {1 {} {delay: the cell table names input ISO, which the netlist does not have}}
+
+set isolation_runs {}
+foreach input {A ISO} {
+    puts "delay: simulating the plest_isolo_1 schematic from $input at tt, 25 C, 50 ps and 10 fF"
+    dict set isolation_runs $input [run_bench isolation_$input $isolation_extracted [list -netlist $isolation_cdl -input $input]]
+    lassign [dict get $isolation_runs $input] status output message
+    set figures [dict merge {rise_ps none fall_ps none} [printed $output]]
+    puts "delay: from $input [dict get $figures rise_ps] ps rise, [dict get $figures fall_ps] ps fall"
+}
+
+# Return the line of a run's deck that starts with PREFIX.
+proc deck_line {name prefix} {
+    global work
+    set lines [lsearch -all -inline -glob [split [read_text [file join $work $name delay.sp]] \n] $prefix*]
+    if {[llength $lines] != 1} { error "[llength $lines] lines start with $prefix in the deck of $name" }
+    return [lindex $lines 0]
+}
+
+test delay-isolation-runs {both runs print every figure, VDDL's too} -body {
+    set result {}
+    foreach input {A ISO} {
+        lassign [dict get $isolation_runs $input] status output message
+        lappend result $status [lsort [dict keys [printed $output]]] $message
+    }
+    set result
+} -result {0 {delay_ps distortion_abs_ps distortion_ps energy_vdd_fall_fj energy_vdd_rise_fj energy_vddl_fall_fj energy_vddl_rise_fj fall_ps leakage_vdd_high_pa leakage_vdd_low_pa leakage_vdd_magnitude_pa leakage_vdd_worst_pa leakage_vddl_high_pa leakage_vddl_low_pa leakage_vddl_magnitude_pa leakage_vddl_worst_pa rise_ps} {} 0 {delay_ps distortion_abs_ps distortion_ps energy_vdd_fall_fj energy_vdd_rise_fj energy_vddl_fall_fj energy_vddl_rise_fj fall_ps leakage_vdd_high_pa leakage_vdd_low_pa leakage_vdd_magnitude_pa leakage_vdd_worst_pa leakage_vddl_high_pa leakage_vddl_low_pa leakage_vddl_magnitude_pa leakage_vddl_worst_pa rise_ps} {}}
+
+test delay-isolation-held-deck {the held input reaches each deck at its level, beside the switching one} -body {
+    list [deck_line isolation_A XDUT] [deck_line isolation_A VHELD] [deck_line isolation_ISO XDUT] [deck_line isolation_ISO VHELD]
+} -result {{XDUT input held_iso output supply_vdd supply_vddl 0 plest_isolo_1} {VHELD_ISO held_iso 0 0} {XDUT held_a input output supply_vdd supply_vddl 0 plest_isolo_1} {VHELD_A held_a 0 3.3}}
+
+test delay-isolation-header {the bench names the switching input and the held one} -body {
+    lassign [dict get $isolation_runs ISO] status output message
+    lindex [split $output \n] 0
+} -result {delay: plest_isolo_1 at corner typ, VDD 3.3 V, VDDL 1.2 V, input ISO to 3.30 V, A held at 3.3 V, 50 ps slew, 10 fF load}
+
+test delay-isolation-sense {the output follows A and falls as ISO rises} -body {
+    set result {}
+    foreach input {A ISO} {
+        set log [read_text [file join $work isolation_$input delay.log]]
+        if {![regexp -line {^delay_figure output_before = (\S+)$} $log -> before]} { error "no output_before in the log from $input" }
+        lappend result [format %.2f $before]
+    }
+    set result
+} -result {0.00 3.30}
+
+# The lead's schematic sweep with ideal sources gave 209 ps rise and 173 ps
+# fall from A and 311 ps and 256 ps from ISO; a factor of two is a bug.
+test delay-isolation-delays {the delays lie within 20% of the schematic sweep's} -body {
+    set result {}
+    foreach {input figure expected} {A rise_ps 209 A fall_ps 173 ISO rise_ps 311 ISO fall_ps 256} {
+        set value [dict get [printed [lindex [dict get $isolation_runs $input] 1]] $figure]
+        lappend result [expr {abs($value / $expected - 1.0) < 0.2 ? "near" : "$input $figure $value ps against $expected ps"}]
+    }
+    set result
+} -result {near near near near}
+
+test delay-isolation-through {VDDL carries nothing from either input, and VDD leaks and switches} -body {
+    set result {}
+    foreach input {A ISO} {
+        set figures [printed [lindex [dict get $isolation_runs $input] 1]]
+        lappend result [dict get $figures leakage_vddl_magnitude_pa] [dict get $figures energy_vddl_rise_fj] \
+            [dict get $figures energy_vddl_fall_fj] [expr {[dict get $figures leakage_vdd_low_pa] > 0}] \
+            [expr {[dict get $figures energy_vdd_rise_fj] > 10 * 3.3 * 3.3}]
+    }
+    set result
+} -result {0 0 0 1 1 0 0 0 1 1}
 
 # measure the extracted down-shifter
 puts "delay: simulating plest_lsdn12_1 at tt, 25 C, 50 ps and 10 fF"

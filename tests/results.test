@@ -29,7 +29,7 @@ proc run_results {name mode args} {
     global env work cases
     set folder [file join $work $name]
     file delete -force $folder
-    foreach cell {plest_lsdn12_1 plest_lsup24_1 sg13g2_inv_1} {
+    foreach cell {plest_lsdn12_1 plest_lsup24_1 plest_isolo_1 sg13g2_inv_1} {
         write_text [file join $folder extracted $cell.spice] "* stand-in\n"
     }
     set env(RESULTS_FAKE) $mode
@@ -49,7 +49,7 @@ proc run_results {name mode args} {
 proc rows {text} {
     set result {}
     foreach line [split $text \n] {
-        if {[regexp {^\| ([a-z]\S+) \|(.*)\|$} $line -> cell rest]} {
+        if {[regexp {^\| ([a-z][^|]*?) \|(.*)\|$} $line -> cell rest]} {
             lappend result [list $cell {*}[lmap field [split $rest |] {string trim $field}]]
         }
     }
@@ -121,6 +121,16 @@ test results-supply-kind {each supply of the bench is named, and an unknown one 
     }
     list $kinds [catch {results::supply_kind {variable SIGNOFF_VDD24 share 0.4}} message] $message
 } -result {{{VDD core} {VDD 2.4 V ladder} {VBIAS ladder bias}} 1 {no name for a supply at 0.4 of SIGNOFF_VDD24}}
+
+test results-supply-kind-high {the isolation cell's VDDL is named as the core track it passes on} -body {
+    set kinds {}
+    dict for {port supply} [dict get [delay::setup plest_isolo_1] supplies] { lappend kinds "$port [results::supply_kind $supply]" }
+    set kinds
+} -result {{VDD 3.3 V periphery} {VDDL core track, unused}}
+
+test results-rows {a cell with two inputs gets a row for each, a cell with one a single row} -body {
+    list [results::rows plest_isolo_1 [delay::setup plest_isolo_1]] [results::rows plest_lsdn12_1 [delay::setup plest_lsdn12_1]]
+} -result {{{plest_isolo_1 from A} {-input A} {plest_isolo_1 from ISO} {-input ISO}} {plest_lsdn12_1 {}}}
 
 test results-area-second {an area is found in the second LEF, and a cell in neither fails} -body {
     set texts [dict create first.lef $lef second.lef [read_text [file join $cases char_ladder.lef]]]
@@ -227,5 +237,49 @@ test results-page-lef {a missing LEF fails the page} -body {
     lassign [run_results lef good -lef [file join $work absent.lef]] status message path
     list $status $message
 } -match glob -result {1 {cannot read */absent.lef}}
+
+# run the page writer with the isolation cell
+set high_lef [list [file join $cases delay_results.lef] [file join $cases char_ladder.lef] [file join $cases results_high.lef]]
+puts "results: writing a page with plest_isolo_1 from the bench stand-in"
+lassign [run_results isolo good -cells {plest_lsdn12_1 plest_isolo_1} -lef $high_lef] isolo_status isolo_message isolo_page
+
+test results-isolo-page {the page with the isolation cell is written} -body {
+    list $isolo_status $isolo_message [file exists $isolo_page]
+} -result {0 {} 1}
+
+test results-isolo-rows {the isolation cell has a row from each input, each with its own run's figures} -body {
+    set result {}
+    foreach row [rows [read_text $isolo_page]] {
+        if {[string match plest_isolo_1* [lindex $row 0]]} { lappend result $row }
+    }
+    set result
+} -result {{{plest_isolo_1 from A} 10.89 3.30 3.30 121.0 25.0 95.0} {{plest_isolo_1 from ISO} 10.89 3.30 3.30 123.0 25.0 95.0} {{plest_isolo_1 from A} {VDD (3.3 V periphery)} 3.30 24.00 13.00 3.30 13.5} {{plest_isolo_1 from A} {VDDL (core track, unused)} 1.20 0.00 1.00 0 0} {{plest_isolo_1 from ISO} {VDD (3.3 V periphery)} 3.30 24.00 13.00 3.30 13.5} {{plest_isolo_1 from ISO} {VDDL (core track, unused)} 1.20 0.00 3.00 0 0} {{plest_isolo_1 from A} 10.89 3.00 3.00 109.0 125.0 -17.0} {{plest_isolo_1 from ISO} 10.89 3.00 3.00 111.0 125.0 -17.0} {{plest_isolo_1 from A} {VDD (3.3 V periphery)} 3.00 21.60 13.00 3.00 13.5} {{plest_isolo_1 from A} {VDDL (core track, unused)} 1.08 0.00 1.00 0 0} {{plest_isolo_1 from ISO} {VDD (3.3 V periphery)} 3.00 21.60 13.00 3.00 13.5} {{plest_isolo_1 from ISO} {VDDL (core track, unused)} 1.08 0.00 3.00 0 0}}
+
+test results-isolo-single {the single-input cell beside it keeps its one row} -body {
+    set result {}
+    foreach row [rows [read_text $isolo_page]] {
+        if {[string match plest_lsdn12_1* [lindex $row 0]]} { lappend result [lindex $row 0] }
+    }
+    set result
+} -result {plest_lsdn12_1 plest_lsdn12_1 plest_lsdn12_1 plest_lsdn12_1}
+
+test results-isolo-text {the page says how the isolation cell's inputs are held and that VDDL passes through} -body {
+    set text [read_text $isolo_page]
+    list [regexp {from A, with ISO held at 0 V, and from ISO, with A held at the periphery level} $text] \
+        [regexp {passes through its cell \(VDDL of plest_isolo_1\)} $text]
+} -result {1 1}
+
+test results-isolo-no-vddl {an isolation cell run without its VDDL figures fails the page for both inputs} -body {
+    lassign [run_results isolo_no_vddl no_vddl -cells plest_isolo_1 -kit {} -lef $high_lef] status message path
+    list $status $message [file exists $path]
+} -result {1 {plest_isolo_1 from A at typ: figure leakage_vddl_low_pa is missing from the bench output
+plest_isolo_1 from A at slow: figure leakage_vddl_low_pa is missing from the bench output
+plest_isolo_1 from ISO at typ: figure leakage_vddl_low_pa is missing from the bench output
+plest_isolo_1 from ISO at slow: figure leakage_vddl_low_pa is missing from the bench output} 0}
+
+test results-isolo-no-lef {the isolation cell without the high LEF fails the page} -body {
+    lassign [run_results isolo_no_lef good -cells plest_isolo_1 -kit {}] status message path
+    list $status $message
+} -match glob -result {1 {no SIZE for macro plest_isolo_1 in */delay_results.lef, */char_ladder.lef}}
 
 cleanupTests

@@ -189,7 +189,7 @@ test stress-connect-ladder {the ladder's bias follows half of its supply} -body 
 
 test stress-connect-cell {an unknown cell fails} -body {
     stress::connect nokit_inv_1 {A Y VDD VSS}
-} -returnCodes error -result {unknown cell nokit_inv_1, the bench knows plest_lsdn12_1, plest_lsup24_1}
+} -returnCodes error -result {unknown cell nokit_inv_1, the bench knows plest_lsdn12_1, plest_lsup24_1, plest_isolo_1}
 
 test stress-connect-port {an unknown port fails} -body {
     stress::connect plest_lsdn12_1 {A ISO Y VDD VSS}
@@ -198,6 +198,75 @@ test stress-connect-port {an unknown port fails} -body {
 test stress-connect-missing {a port of the table that the cell lacks fails} -body {
     stress::connect plest_lsup24_1 {A Y VDD VSS}
 } -returnCodes error -result {cell plest_lsup24_1 has no port VBIAS}
+
+test stress-connect-isolation {the isolation cell's two inputs map onto their own nodes with their held levels} -body {
+    set connection [stress::connect plest_isolo_1 {A ISO Y VDD VDDL VSS}]
+    list [dict get $connection nodes] [stress::inputs [dict get $connection roles]] [dict get $connection roles]
+} -result {{a iso y vdd vddl 0} {a iso} {a {input SIGNOFF_VDDH high} iso {input SIGNOFF_VDDH low} y output vdd {supply SIGNOFF_VDDH} vddl {supply SIGNOFF_VDD} 0 ground}}
+
+test stress-connect-no-vddl {an isolation netlist without VDDL fails} -body {
+    stress::connect plest_isolo_1 {A ISO Y VDD VSS}
+} -returnCodes error -result {cell plest_isolo_1 has no port VDDL}
+
+# Connect a made-up cell of the given table.
+proc connect_table {table ports} {
+    set saved $stress::cells
+    dict set stress::cells plest_test_1 $table
+    set status [catch {stress::connect plest_test_1 $ports} result]
+    set stress::cells $saved
+    return -code $status $result
+}
+
+test stress-connect-unheld {a second input without a held level fails} -body {
+    connect_table {A {input SIGNOFF_VDDH high} B {input SIGNOFF_VDDH} Y output VDD {supply SIGNOFF_VDDH} VSS ground} {A B Y VDD VSS}
+} -returnCodes error -result {input B of cell plest_test_1 is held at '', expected low or high}
+
+test stress-connect-garbled-held {a held level other than low or high fails} -body {
+    connect_table {A {input SIGNOFF_VDDH 1} B {input SIGNOFF_VDDH low} Y output VDD {supply SIGNOFF_VDDH} VSS ground} {A B Y VDD VSS}
+} -returnCodes error -result {input A of cell plest_test_1 is held at '1', expected low or high}
+
+test stress-connect-no-input {a cell without an input fails} -body {
+    connect_table {Y output VDD {supply SIGNOFF_VDD} VSS ground} {Y VDD VSS}
+} -returnCodes error -result {cell plest_test_1 has 0 ports of kind input, expected at least one}
+
+test stress-connect-two-outputs {a cell with two outputs fails} -body {
+    connect_table {A {input SIGNOFF_VDD} X output Y output VDD {supply SIGNOFF_VDD} VSS ground} {A X Y VDD VSS}
+} -returnCodes error -result {cell plest_test_1 has 2 ports of kind output, expected one}
+
+test stress-held {the inputs that stay put are held at their levels while the other switches} -body {
+    set roles [dict get [stress::connect plest_isolo_1 {A ISO Y VDD VDDL VSS}] roles]
+    set levels {a 3.30 iso 3.30 y 0 vdd 3.30 vddl 1.20}
+    list [stress::held $roles $levels a] [stress::held $roles $levels iso]
+} -result {{{VHOLD_ISO iso 0 0}} {{VHOLD_A a 0 3.30}}}
+
+test stress-held-single {a single-input cell holds nothing} -body {
+    stress::held [dict get [stress::connect plest_lsdn12_1 {A Y VDD VSS}] roles] {a 3.30 vdd 1.20} a
+} -result {}
+
+test stress-switched {an output at opposite rails in either order passes} -body {
+    list [stress::switched A:50ps_10fF 3.3 0.0 3.3] [stress::switched ISO:50ps_10fF 0.0 3.3 3.3] \
+        [stress::switched A:50ps_10fF 2.971 0.329 3.3]
+} -result {{} {} {}}
+
+test stress-switched-past {an output 10 mV past 10% of VDD from its rail fails} -body {
+    stress::switched A:50ps_10fF 2.96 0.0 3.3
+} -returnCodes error -result {output of case A:50ps_10fF sits at 2.960 V before the second edge and 0.000 V at the end, not at opposite rails of 0 and 3.3 V, so a held input blocks it}
+
+test stress-switched-past-low {an output that ends 10 mV past 10% of VDD from ground fails} -body {
+    stress::switched ISO:50ps_10fF 3.3 0.34 3.3
+} -returnCodes error -result {output of case ISO:50ps_10fF sits at 3.300 V before the second edge and 0.340 V at the end, not at opposite rails of 0 and 3.3 V, so a held input blocks it}
+
+test stress-switched-stuck {an output that stays low fails} -body {
+    stress::switched A:50ps_10fF 0.0 0.0 3.3
+} -returnCodes error -result {output of case A:50ps_10fF sits at 0.000 V before the second edge and 0.000 V at the end, not at opposite rails of 0 and 3.3 V, so a held input blocks it}
+
+test stress-table-long-case {a case named after its input widens the case column, and the values stay aligned} -body {
+    set devices [list [device XA sg13_hv_nmos 0.6]]
+    set records {{0 gs ISO:18.6ps_300fF 3.3 1e-9} {0 gs A:50ps_10fF 3.2 2e-9}}
+    set lines [split [string trim [stress::table title $devices $records {}]] \n]
+    list [regexp -all -inline {\S+} [lindex $lines 5]] [regexp -all -inline {\S+} [lindex $lines 6]] \
+        [string first value_v [lindex $lines 4]] [string first 3.3000 [lindex $lines 5]] [string first 3.2000 [lindex $lines 6]]
+} -result {{plest_test_1/XA sg13_hv_nmos 0.600 1.000 gs ISO:18.6ps_300fF 3.3000 1.0000} {plest_test_1/XA sg13_hv_nmos 0.600 1.000 gs A:50ps_10fF 3.2000 2.0000} 82 83 83}
 
 test stress-expressions {the pairs of a pMOS with its source on a port and its drain inside} -body {
     set device [lindex [stress::attach [list [dict create name X0 type p drain inner gate A source VDD bulk VDD]] \
@@ -474,6 +543,81 @@ test stress-ramps-bias {VBIAS stays between the rails once VDD is up} -body {
     list [expr {$low >= 0.0 && $low <= $high}] [expr {$high <= 2.4}]
 } -result {1 1}
 
+
+# run the isolation cell's schematic, each input switching in turn
+set isolation_cdl [file join $root cells plest_isolo_1 plest_isolo_1.cdl]
+puts "stress: simulating the plest_isolo_1 schematic at tt, 25 C, from A and from ISO"
+set started [clock milliseconds]
+lassign [run_bench isolation [file join $root build extracted plest_isolo_1.spice] [list -netlist $isolation_cdl]] \
+    isolation_status isolation_output isolation_message
+puts "stress: bench took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+set isolation [printed $isolation_output]
+puts "stress: bench printed [join [lmap {name value} $isolation {string cat $name { } $value}] {, }]"
+
+test stress-isolation {the isolation cell gives its hv figures and no lv figure} -body {
+    list $isolation_status [dict keys $isolation] $isolation_message
+} -result {0 {hv_gate_v hv_ds_v junction_v hv_short_over} {}}
+
+test stress-isolation-cases {the bench ran five cases from each input, and the table names the input in each case} -body {
+    set cases {}
+    foreach line [split [read_text [file join $work isolation stress_table.txt]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "plest_isolo_1/MPY" && [lindex $words 4] eq "gs"} { lappend cases [lindex $words 5] }
+    }
+    list [lsort $cases] [regexp -line {^stress: 10 cases in } $isolation_output]
+} -result {{A:18.6ps_1fF A:18.6ps_300fF A:2.5ns_1fF A:2.5ns_300fF A:50ps_10fF ISO:18.6ps_1fF ISO:18.6ps_300fF ISO:2.5ns_1fF ISO:2.5ns_300fF ISO:50ps_10fF} 1}
+
+test stress-isolation-decks {each deck switches its own input and holds the other at its level} -body {
+    set result {}
+    foreach name {stress_a_50ps_10fF stress_iso_2.5ns_300fF} {
+        set lines [split [read_text [file join $work isolation $name.sp]] \n]
+        lappend result [lsearch -all -inline -regexp $lines {^(VHOLD|VINPUT|VVDD)}]
+    }
+    set result
+} -result {{{VVDD vdd 0 3.30} {VVDDL vddl 0 1.20} {VHOLD_ISO iso 0 0} {VINPUT a 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 3.58333e-09 3.3 3.66667e-09 0)}} {{VVDD vdd 0 3.30} {VVDDL vddl 0 1.20} {VHOLD_A a 0 3.30} {VINPUT iso 0 dc 0 pwl(0 0 1e-10 0 4.26667e-09 3.3 1.92667e-08 3.3 2.34333e-08 0)}}}
+
+test stress-isolation-table {the table has a row for every device, pair and case of both inputs} -body {
+    set rows 0
+    foreach line [split [read_text [file join $work isolation stress_table.txt]] \n] {
+        if {[string match plest_isolo_1/* $line]} { incr rows }
+    }
+    set rows
+} -result [expr {8 * 6 * 10}]
+
+test stress-isolation-worst {the printed hv gate figure is the worst gate pair of the table over both inputs} -body {
+    set worst 0.0
+    foreach line [split [read_text [file join $work isolation stress_table.txt]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match plest_isolo_1/* [lindex $words 0]] && [lindex $words 4] in {gs gd gb}} {
+            set worst [expr {max($worst, [lindex $words 6])}]
+        }
+    }
+    expr {abs($worst - [dict get $isolation hv_gate_v]) < 1e-4}
+} -result 1
+
+# hold ISO high while A switches, as a wrong cell table would, and run the first case
+set wrong [file join $work isolation_wrong]
+set pdk [file join $env(PDK_ROOT) ihp-sg13g2]
+set wrong_header [results::prepare $wrong typ $pdk]
+lassign [stress::load $isolation_cdl] wrong_cell wrong_ports wrong_devices wrong_copy
+bench::write_text [file join $wrong stress_cell.spice] $wrong_copy
+set wrong_connection [stress::connect plest_isolo_1 $wrong_ports]
+dict set wrong_connection roles iso {input SIGNOFF_VDDH high}
+set wrong_devices [stress::attach $wrong_devices xdut $wrong_cell $wrong_ports [dict get $wrong_connection nodes]]
+set saved_cases $stress::cases
+set stress::cases [lrange $saved_cases 0 2]
+set saved_pdk [array get env PDK]
+set env(PDK) ihp-sg13g2
+puts "stress: simulating plest_isolo_1 with ISO held high while A switches"
+set wrong_status [catch {stress::transients $wrong $wrong_header plest_isolo_1 $wrong_connection \
+    {a 3.30 iso 3.30 vdd 3.30 vddl 1.20} $wrong_devices} wrong_message]
+unset env(PDK)
+array set env $saved_pdk
+set stress::cases $saved_cases
+
+test stress-isolation-held-wrong {ISO held high stops the output, and the case fails} -body {
+    list $wrong_status $wrong_message
+} -result {1 {output of case A:50ps_10fF sits at 0.000 V before the second edge and 0.000 V at the end, not at opposite rails of 0 and 3.3 V, so a held input blocks it}}
 
 # apply the bias fault to a copy of the ladder cell's sources and simulate its schematic
 set faulted [file join $work fault_tree]

@@ -3,8 +3,5 @@ source [file join [file dirname [file normalize [info script]]] .. .. layout ple
 
 plest::generate plest_fill_1 {
     plest::begin plest_fill_1 1
-    plest::nwell
-    plest::psd_band
-    plest::rails
-    plest::ties
+    plest::frame
 }

@@ -3,9 +3,5 @@ source [file join [file dirname [file normalize [info script]]] .. .. layout ple
 
 plest::generate plest_fillladder_2 {
     plest::begin plest_fillladder_2 2 ladder
-    plest::nwell
-    plest::psd_band
-    plest::rails
-    plest::ties
-    plest::track
+    plest::frame
 }

@@ -3,9 +3,5 @@ source [file join [file dirname [file normalize [info script]]] .. .. layout ple
 
 plest::generate plest_fillladder_4 {
     plest::begin plest_fillladder_4 4 ladder
-    plest::nwell
-    plest::psd_band
-    plest::rails
-    plest::ties
-    plest::track
+    plest::frame
 }

@@ -341,11 +341,7 @@ plest::generate plest_lsup24_1 {
     plest::ladder::column_to_rail $s(p_rg) 1
 
     # Draw the row: well, pSD band, rails, ties, track and the spine
-    plest::nwell
-    plest::psd_band
-    plest::rails
-    plest::ties
-    plest::track
+    plest::frame
     set west [expr {[gate_x $s(n_y) 0] - [plest::ladder::riser_offset] - $size / 2.0}]
     plest::ladder::spine $west [expr {[col $s(n_r) end] + $size / 2.0}]
 

@@ -2,6 +2,8 @@
 
 set mode [expr {[info exists env(RESULTS_FAKE)] ? $env(RESULTS_FAKE) : "good"}]
 set cell [file rootname [file tail $env(SIGNOFF_NETLIST)]]
+set input ""
+if {[lindex $argv 0] eq "-input"} { set input [lindex $argv 1] }
 puts "delay: stand-in for $cell at $env(SIGNOFF_CORNER)"
 
 # fail as asked
@@ -14,7 +16,8 @@ if {$mode eq "garbled"} {
 }
 
 # print figures that show the corner each run was given
-puts "rise_ps = [expr {$env(SIGNOFF_VDD) * 100}]"
+# the switching input adds its name's length to the rise, so rows differ
+puts "rise_ps = [expr {$env(SIGNOFF_VDD) * 100 + [string length $input]}]"
 puts "fall_ps = $env(SIGNOFF_TEMP)"
 puts "distortion_ps = [expr {$env(SIGNOFF_VDD) * 100 - $env(SIGNOFF_TEMP)}]"
 puts "leakage_vdd_low_pa = $env(SIGNOFF_VDDH)"
@@ -30,4 +33,12 @@ if {$cell eq "plest_lsup24_1" && $mode ne "no_vbias"} {
     puts "leakage_vbias_high_pa = -$env(SIGNOFF_VBIAS)"
     puts "energy_vbias_rise_fj = -$env(SIGNOFF_TEMP)"
     puts "energy_vbias_fall_fj = 0.5"
+}
+
+# the isolation cell's track, which passes through
+if {$cell eq "plest_isolo_1" && $mode ne "no_vddl"} {
+    puts "leakage_vddl_low_pa = 0"
+    puts "leakage_vddl_high_pa = 0"
+    puts "energy_vddl_rise_fj = 0"
+    puts "energy_vddl_fall_fj = [string length $input]"
 }

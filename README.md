@@ -7,7 +7,7 @@ The cells sit in rows of three kinds, each with its own SITE and its own library
 | Row | SITE | Supply on the VDD rail | Library |
 | --- | --- | --- | --- |
 | core | plest_site | 1.2 V core supply | lef/plest_core.lef, lib/plest_core_*.lib |
-| high | plest_hv_site | 3.3 V periphery | not built yet |
+| high | plest_hv_site | 3.3 V periphery | lef/plest_high.lef, lib/plest_high_*.lib |
 | ladder | plest_ladder_site | 2.4 V periphery | lef/plest_ladder.lef, lib/plest_ladder_*.lib |
 
 The core library holds these cells now:
@@ -29,6 +29,16 @@ The ladder library holds these cells:
 | plest_tapladder_1 | row-end cell that ties both wells, lifts VBIAS to Metal4 and clamps it | VDD, VBIAS, VSS |
 | plest_fillladder_1, plest_fillladder_2, plest_fillladder_4 | fillers with tie strips and the VBIAS track | VDD, VBIAS, VSS |
 
+The high library holds these cells:
+
+| Cell | Function | Pins |
+| --- | --- | --- |
+| plest_isolo_1 | Y = A & !ISO on 3.3 V signals; holds Y low while ISO is high, also with the core supply at 0 V | A, ISO, Y, VDD, VDDL, VSS |
+| plest_taphv_1 | row-end cell that ties both wells and lifts VDDL to Metal4 | VDD, VDDL, VSS |
+| plest_fillhv_1, plest_fillhv_2, plest_fillhv_4 | fillers with tie strips and the VDDL track | VDD, VDDL, VSS |
+
+A high row carries the 1.2 V core supply VDDL on a Metal2 track at mid-height. plest_isolo_1 does not use it, so its clamp holds whatever VDDL does. Drive ISO from the always-on 3.3 V domain and assert it before the core supply goes down. doc/isolo_design.md describes the cell and doc/crowbar.md its standby current with the core off.
+
 A ladder row carries VBIAS, half of its VDD, on a Metal2 track at mid-height. Feed VBIAS from a source that is either at half of the ladder supply or switched off (high impedance) whenever the ladder supply is up, and that can sink current as well as deliver it, because the shifter's upper half returns charge into VBIAS on every output edge. plest_tapladder_1 holds a floating VBIAS within 1.65 V of both rails while the ladder cells are idle, but it cannot drain the charge of switching cells, so hold the ladder inputs still while VBIAS floats. No cell can hold VBIAS against a source that drives it near 0 V while VDD is at 2.4 V, and the ladder cells are then overstressed. doc/lsup24_design.md describes the shifter and doc/tapladder_clamp.md the clamp.
 
 ## Setting up
@@ -40,7 +50,7 @@ On a fresh clone, these two commands are the whole set-up:
 | Command | Does |
 | --- | --- |
 | `make` | builds every layout, the LEF, the extracted netlists and the Liberty and Verilog files, copies LEF, Liberty and Verilog into lef/, lib/ and verilog/, and writes the comparison table doc/results.md |
-| `make check` | builds into build/ only, runs the project's own tests, then `signoff run` whole on signoff/plest_core.toml and signoff/plest_ladder.toml, and fails when either fails |
+| `make check` | builds into build/ only, runs the project's own tests, then `signoff run` whole on signoff/plest_core.toml, signoff/plest_ladder.toml and signoff/plest_high.toml, and fails when any of them fails |
 
 `make check` never writes into lef/, lib/ or verilog/, so signoff compares the committed views with the ones just built.
 
