@@ -69,7 +69,7 @@ First review
      - High-row ThickGateOx crosses the shared VSS rail into core rows.
      - high
      - A thin substrate tie under VSS in high cells; ThickGateOx starts 0.43 um above the VSS edge.
-     - template/plest_template.tcl holds the numbers, and every high cell draws its ThickGateOx band from 0.43 um with ``plest::thick_oxide_band`` over a thin substrate tie. The drc and abutment checks of signoff/plest_high.toml pass on all five high cells, with two high rows sharing a VSS rail. A thick gate needs 0.34 um of ThickGateOx around it (TGO.c), so high-row nMOS diffusion starts at 0.77 um rather than 0.70 um, and the thick NWell tie under VDD needs 0.62 um of NWell around it (NW.e1), so the high-row NWell reaches 0.62 um past the tie and past both side edges. The shared rail between a high row and a core row of kit cells is judged once the block exists (pending row ``plest_high:routed``, routed block issue).
+     - template/plest_template.tcl holds the numbers, and every high cell draws its ThickGateOx band from 0.43 um with ``plest::thick_oxide_band`` over a thin substrate tie. ``tests/template.test`` (margin-1) reads each built high cell's GDS with template/vss_margin.py and fails a ThickGateOx below 0.43 um or closer than TGO.b to the thin tie, with cases 5 nm past each limit. The drc and abutment checks of signoff/plest_high.toml pass on all five high cells, with two high rows sharing a VSS rail. A thick gate needs 0.34 um of ThickGateOx around it (TGO.c), so high-row nMOS diffusion starts at 0.77 um rather than 0.70 um, and the thick NWell tie under VDD needs 0.62 um of NWell around it (NW.e1), so the high-row NWell reaches 0.62 um past the tie and past both side edges. The shared rail between a high row and a core row of kit cells is judged once the block exists (pending row ``plest_high:routed``, routed block issue).
    * - R12
      - pdngen followpins short VDDH and VDD24 to VDD.
      - high
@@ -86,13 +86,13 @@ Items the first review did not reach
    * - Item
      - Covered by
    * - Abutment of the final ThickGateOx geometry in the kit's deck
-     - Core cells: the abutment check of signoff/plest_core.toml, with plest_lsdn12_1's ThickGateOx 0.43 um inside every edge, beside itself and the three kit cells. High cells: pending row ``plan:library:plest_high``.
+     - Core cells: the abutment check of signoff/plest_core.toml, with plest_lsdn12_1's ThickGateOx 0.43 um inside every edge, beside itself and the three kit cells. High cells: the abutment check of signoff/plest_high.toml, with the ThickGateOx band 0.27 um past both side edges of every high cell, beside every other high cell in every flip.
    * - OpenSTA's handling of the Liberty attributes
-     - The liberty check of signoff/plest_core.toml reads both core Liberty files in OpenSTA and Yosys; ``tests/char.test`` checks the level shifter attributes and the supplies of every cell.
+     - The liberty check of each configuration reads its Liberty files in OpenSTA and Yosys; ``tests/char.test`` checks the level shifter and isolation attributes and the supplies of every cell, with cases for a missing or misplaced attribute in the core, ladder and high libraries.
    * - The down-shifter's thresholds in simulation
      - The spec rows ``lsdn12_threshold_low`` and ``lsdn12_threshold_high`` (bench/threshold.tcl on the extracted netlist, both corners, -40 C to 125 C, input supply 2.16 V to 3.63 V); ``tests/threshold.test`` compares the bench with a slow transient ramp.
    * - The isolation cells' clamp currents
-     - Pending rows ``plan:bench:clamp`` and ``plan:doc:crowbar``.
+     - plest_isolo_1: bench/clamp.tcl and the rows ``isolo_clamp_level_*`` and ``isolo_crowbar_*`` of signoff/plest_high.toml on the extracted netlist (54.7 pA at worst against 10 nA); doc/crowbar.md; ``tests/clamp.test`` compares the crowbar figure with a plain .dc deck within 1%. The other isolation and enable cells: pending rows ``plan:cell:plest_isohi_1``, ``plan:cell:plest_lsup33en_1`` and ``plan:cell:plest_lsup24en_1``.
    * - signoff's own run time
      - doc/ci_budget.md.
 

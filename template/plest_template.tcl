@@ -143,3 +143,31 @@ proc ::plest::template::row {kind key} {
     }
     return [dict get $rows $kind $key]
 }
+
+# Judge vss_margin.py output: in a high cell, ThickGateOx starts at least
+# thkox_vss_margin above VSS and TGO.b above the thin tie; returns problems
+proc ::plest::template::vss_margin_problems {report {space 0.27}} {
+    variable thkox_vss_margin
+    set problems {}
+    set count 0
+    foreach line [split $report \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) thkox_bottom (\S+) thin_activ_top (\S+)$} [string trim $line] -> cell bottom top]
+                || ![string is double -strict $bottom] || ![string is double -strict $top]} {
+            error "unread vss_margin line: $line"
+        }
+        incr count
+        if {$bottom < $thkox_vss_margin - 0.0005} {
+            lappend problems "$cell: ThickGateOx from $bottom um, below $thkox_vss_margin um"
+        }
+        if {$bottom - $top < $space - 0.0005} {
+            lappend problems "$cell: ThickGateOx [format %.3f [expr {$bottom - $top}]] um above the thin tie, below $space um (TGO.b)"
+        }
+    }
+    if {$count == 0} {
+        error "vss_margin gave no cell"
+    }
+    return $problems
+}

@@ -306,6 +306,82 @@ test layout-16 {a missing cell LEF fails} -body {
     merge missing.lef plest_case_a plest_case_d
 } -returnCodes error -match glob -result {*couldn't open*}
 
+# High-row ThickGateOx at VSS
+set margin_writer {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("plest_case_high")
+bottom = float(sys.argv[1])
+tie = float(sys.argv[2])
+cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, -0.15, 0.48, tie))
+cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 3.63, 0.48, 3.93))
+if bottom > 0:
+    cell.shapes(layout.layer(44, 0)).insert(db.DBox(-0.27, bottom, 0.75, 4.20))
+layout.write(sys.argv[3])
+}
+
+# Write a one-site high cell with ThickGateOx from BOTTOM (none at 0) and
+# its substrate tie up to TIE
+proc margin_gds {name bottom tie} {
+    global scratch margin_writer
+    set gds [file join $scratch $name.gds]
+    exec [python] - $bottom $tie $gds << $margin_writer
+    return $gds
+}
+
+proc vss_margin {args} {
+    global root
+    puts "template.test: vss_margin.py [lmap path $args {file tail $path}]"
+    return [exec [python] [file join $root template vss_margin.py] {*}$args 2>@1]
+}
+
+proc margin_report {output} {
+    return [join [lsearch -all -inline -not [split $output \n] vss_margin:*] \n]
+}
+
+test margin-1 {every built high cell keeps ThickGateOx 0.43 um above VSS} -body {
+    set paths {}
+    foreach name {plest_isolo_1 plest_taphv_1 plest_fillhv_1 plest_fillhv_2 plest_fillhv_4} {
+        set path [file join $root build gds $name.gds]
+        if {![file exists $path]} {
+            error "no $path; run make cells first"
+        }
+        lappend paths $path
+    }
+    plest::template::vss_margin_problems [margin_report [vss_margin {*}$paths]]
+} -result {}
+
+test margin-2 {ThickGateOx from 0.43 um over a tie to 0.15 um passes} -body {
+    plest::template::vss_margin_problems [margin_report [vss_margin [margin_gds at 0.43 0.15]]]
+} -result {}
+
+test margin-3 {ThickGateOx from 0.425 um fails} -body {
+    plest::template::vss_margin_problems [margin_report [vss_margin [margin_gds low 0.425 0.15]]]
+} -result {{plest_case_high: ThickGateOx from 0.425 um, below 0.43 um}}
+
+test margin-4 {a thin tie 0.005 um too close to ThickGateOx fails TGO.b} -body {
+    plest::template::vss_margin_problems [margin_report [vss_margin [margin_gds tall 0.43 0.165]]]
+} -result {{plest_case_high: ThickGateOx 0.265 um above the thin tie, below 0.27 um (TGO.b)}}
+
+test margin-5 {a cell without ThickGateOx fails} -body {
+    vss_margin [margin_gds none 0 0.15]
+} -returnCodes error -match glob -result {*has no ThickGateOx*}
+
+test margin-6 {a missing GDS fails} -body {
+    vss_margin [file join $scratch missing.gds]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test margin-7 {a garbled report line fails} -body {
+    plest::template::vss_margin_problems "plest_case_high thkox_bottom low thin_activ_top 0.15"
+} -returnCodes error -result {unread vss_margin line: plest_case_high thkox_bottom low thin_activ_top 0.15}
+
+test margin-8 {an empty report fails} -body {
+    plest::template::vss_margin_problems ""
+} -returnCodes error -result {vss_margin gave no cell}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
