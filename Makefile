@@ -9,14 +9,8 @@ LIBRARIES := plest_core plest_ladder plest_high
 all: views results
 
 include layout/layout.mk
-GDS := $(CORE_CELLS:%=build/gds/%.gds)
-LADDER_GDS := $(LADDER_CELLS:%=build/gds/%.gds)
-HIGH_GDS := $(HIGH_CELLS:%=build/gds/%.gds)
 include char/char.mk
 include bench/bench.mk
-
-# The PLEST netlists of the comparison table come from the characteriser's extraction
-$(RESULTS_CELLS:%=build/extracted/%.spice): build/char/extracted.stamp
 
 # Copy the built views into the committed folders
 views: cells liberty

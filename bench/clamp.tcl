@@ -338,9 +338,7 @@ proc clamp::main {arguments} {
     set folder [file normalize [setting SIGNOFF_DIR]]
     set header [file normalize [setting SIGNOFF_HEADER]]
     read_text $header
-    set netlist [dict get $options netlist]
-    if {$netlist eq ""} { set netlist [setting SIGNOFF_NETLIST] }
-    set netlist [file normalize $netlist]
+    set netlist [netlist [dict get $options netlist]]
     variable seed
     set seed [seed $seed]
     set text [read_text $netlist]

@@ -1,7 +1,7 @@
 # Shared bench procs
 
 namespace eval bench {
-    namespace export setting voltage read_text write_text seed ports simulate parse
+    namespace export setting voltage read_text write_text seed netlist ports simulate parse
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -34,6 +34,12 @@ proc bench::write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
+}
+
+# Return the netlist named on the command line, or SIGNOFF_NETLIST without one.
+proc bench::netlist {given} {
+    if {$given eq ""} { set given [setting SIGNOFF_NETLIST] }
+    return [file normalize $given]
 }
 
 # Return the corner's seed from SIGNOFF_SEED, or FALLBACK without one.

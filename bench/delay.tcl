@@ -404,9 +404,7 @@ proc delay::main {arguments} {
     set options [options $arguments]
     set folder [setting SIGNOFF_DIR]
     set header [file normalize [setting SIGNOFF_HEADER]]
-    set netlist [dict get $options netlist]
-    if {$netlist eq ""} { set netlist [setting SIGNOFF_NETLIST] }
-    set netlist [file normalize $netlist]
+    set netlist [netlist [dict get $options netlist]]
     set seed [seed $seed]
     set text [read_text $netlist]
     set cell [top $text]

@@ -824,9 +824,7 @@ proc stress::main {arguments} {
     set folder [setting SIGNOFF_DIR]
     set header [file normalize [setting SIGNOFF_HEADER]]
     read_text $header
-    set netlist [dict get $options netlist]
-    if {$netlist eq ""} { set netlist [setting SIGNOFF_NETLIST] }
-    set netlist [file normalize $netlist]
+    set netlist [netlist [dict get $options netlist]]
     variable seed
     set seed [seed $seed]
     lassign [load $netlist] cell ports devices copy

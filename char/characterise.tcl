@@ -360,7 +360,9 @@ proc char::main {arguments} {
         set workers [processors]
     }
 
-    # List the jobs, longest windows first
+    # List the jobs, longest windows first, in a run folder of the row's own,
+    # so that the rows can be characterised side by side
+    set runs [file join $runs $row]
     set jobs {}
     foreach corner $corners {
         file delete -force [file join $runs $corner]
