@@ -8,8 +8,13 @@ namespace eval delay {
     # Input level and supplies of each cell, by the corner's variables. Each
     # supply sits at a share of its variable, and cells not listed run on the
     # core supply. A signed supply may deliver or sink current, as VBIAS does
-    # between the ladder's halves. The ladder's output takes over 4 ns to
-    # fall at ss, -40 C and a 1.944 V supply, so it settles for longer.
+    # between the ladder's halves. A window is the time that a cell settles
+    # after each input edge before its load's share, long enough for every
+    # inner node of the cell to move less than 1 mV in the last nanosecond
+    # at every corner and stress case. Inner nodes of plest_lsup24_1 and
+    # plest_isolo_1 that only subthreshold current moves keep creeping for
+    # tens of nanoseconds, and the complementary input of plest_lsup33_1
+    # rises through its pass device for over 10 ns.
     # A cell with several inputs lists each with the level (low or high) that
     # lets the others control the output, and is held there while another
     # input switches. A supply marked through only passes through the cell,
@@ -18,13 +23,13 @@ namespace eval delay {
     # models, which may read exactly zero, in either direction.
     variable cells {
         plest_lsdn12_1 {input SIGNOFF_VDDH supplies {VDD {variable SIGNOFF_VDD share 1}}}
-        plest_lsup24_1 {input SIGNOFF_VDD window 10e-9 supplies {
+        plest_lsup24_1 {input SIGNOFF_VDD window 60e-9 supplies {
             VDD {variable SIGNOFF_VDD24 share 1}
             VBIAS {variable SIGNOFF_VDD24 share 0.5 signed 1}}}
-        plest_isolo_1 {input SIGNOFF_VDDH inputs {A high ISO low} supplies {
+        plest_isolo_1 {input SIGNOFF_VDDH window 50e-9 inputs {A high ISO low} supplies {
             VDD {variable SIGNOFF_VDDH share 1}
             VDDL {variable SIGNOFF_VDD share 1 through 1}}}
-        plest_lsup33_1 {input SIGNOFF_VDD supplies {
+        plest_lsup33_1 {input SIGNOFF_VDD window 20e-9 supplies {
             VDD {variable SIGNOFF_VDDH share 1}
             VDDL {variable SIGNOFF_VDD share 1 gate 1}}}
     }
@@ -35,8 +40,21 @@ namespace eval delay {
     variable lead 100e-12
     variable window 3e-9
     variable window_per_farad 4e4
-    variable longest_step 1e-12
     variable rail_share 0.1
+
+    # Step control as in the stress bench, with a tighter trtol because the
+    # ladder's slowest edges need it for 0.5 ps. A divisor above one shortens
+    # every step by that factor, for the step study.
+    variable longest_step 100e-12
+    variable truncation 1e-4
+    variable relative 1e-4
+    variable divisor 1
+
+    # The output must move less than the tolerance over the last span before
+    # the second input edge and before the stop time.
+    variable settle_span 1e-9
+    variable settle_tolerance 1e-3
+    variable end_margin 1e-12
 
     # A supply that nothing in the cell uses reads exactly 0 in ngspice. The
     # floor lies decades below the off current of any one device, even at -40 C.
@@ -44,7 +62,7 @@ namespace eval delay {
     variable seed 1
 
     variable edge_figures {input_rise input_fall output_rise output_fall
-        output_before output_between output_after}
+        output_before output_quiet_first output_between output_quiet_second output_after}
 }
 
 proc delay::fail {message} {
@@ -56,9 +74,9 @@ proc delay::fail {message} {
 proc delay::options {arguments} {
     variable slew
     variable load
-    set result [dict create slew $slew load $load input A netlist ""]
+    set result [dict create slew $slew load $load input A netlist "" divisor 1]
     if {[llength $arguments] % 2} {
-        error "usage: delay.tcl ?-slew_ps PS? ?-load_ff FF? ?-input PIN? ?-netlist PATH?"
+        error "usage: delay.tcl ?-slew_ps PS? ?-load_ff FF? ?-input PIN? ?-netlist PATH? ?-step_divisor N?"
     }
     foreach {option value} $arguments {
         switch -- $option {
@@ -67,6 +85,13 @@ proc delay::options {arguments} {
             -input - -netlist {
                 if {[string trim $value] eq ""} { error "$option needs a value" }
                 dict set result [string range $option 1 end] $value
+                continue
+            }
+            -step_divisor {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "$option needs a whole number of at least 1, not '$value'"
+                }
+                dict set result divisor $value
                 continue
             }
             default { error "unknown option $option" }
@@ -225,8 +250,7 @@ proc delay::timing {slew load {base ""}} {
     set rise $lead
     set fall [expr {$rise + $ramp + $settle}]
     return [dict create ramp $ramp rise $rise fall $fall \
-        stop [expr {$fall + $ramp + $settle}] \
-        step [expr {min($longest_step, $ramp / 50.0)}]]
+        stop [expr {$fall + $ramp + $settle}] step $longest_step]
 }
 
 # Name the figures that the deck echoes for a list of supplies.
@@ -247,6 +271,11 @@ proc delay::settling {setup} {
 }
 
 proc delay::deck {cell header netlist nodes levels vin slew load seed {held {}}} {
+    variable truncation
+    variable relative
+    variable divisor
+    variable settle_span
+    variable end_margin
     set timing [timing $slew $load [settling [setup $cell]]]
     dict with timing {}
     set vout [dict get $levels VDD]
@@ -265,17 +294,20 @@ proc delay::deck {cell header netlist nodes levels vin slew load seed {held {}}}
         [format "VINPUT input 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" \
             $rise [expr {$rise + $ramp}] $vin $fall $vin [expr {$fall + $ramp}]] \
         [format "CLOAD output 0 %.6g" $load] \
+        [format ".option reltol=%g trtol=%.6g" $relative [expr {$truncation / $divisor ** 3}]] \
         ".control" \
         "set num_threads=1" \
         "set rndseed=$seed" \
-        [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
+        [format "tran %.6g %.6g 0 %.6g" [expr {$step / $divisor}] $stop [expr {$step / $divisor}]] \
         "meas tran input_rise when v(input)=[expr {$vin / 2.0}] rise=1" \
         "meas tran input_fall when v(input)=[expr {$vin / 2.0}] fall=1" \
         "meas tran output_rise when v(output)=[expr {$vout / 2.0}] rise=1" \
         "meas tran output_fall when v(output)=[expr {$vout / 2.0}] fall=1" \
         [format "meas tran output_before find v(output) at=%.6g" [expr {$rise / 2.0}]] \
+        [format "meas tran output_quiet_first find v(output) at=%.6g" [expr {$fall - $settle_span}]] \
         [format "meas tran output_between find v(output) at=%.6g" $fall] \
-        [format "meas tran output_after find v(output) at=%.6g" [expr {$stop - $step}]]
+        [format "meas tran output_quiet_second find v(output) at=%.6g" [expr {$stop - $end_margin - $settle_span}]] \
+        [format "meas tran output_after find v(output) at=%.6g" [expr {$stop - $end_margin}]]
 
     # Integrate each supply over the two windows, each from an input edge to the next
     set figures $delay::edge_figures
@@ -322,6 +354,8 @@ proc delay::worst {first second} {
 proc delay::figures {found setup levels slew load} {
     variable rail_share
     variable through_floor_pa
+    variable settle_span
+    variable settle_tolerance
     set timing [timing $slew $load [settling $setup]]
     set vdd [dict get $levels VDD]
     dict with found {}
@@ -350,6 +384,13 @@ proc delay::figures {found setup levels slew load} {
     foreach {level edge target} [list $output_between first $other $output_after second $start] {
         if {abs($level - $target) > $low} {
             error "output sits at $level V after the $edge input edge, not within [format %.3g $low] V of $target V"
+        }
+    }
+    foreach {before level place} [list $output_quiet_first $output_between "second input edge" \
+            $output_quiet_second $output_after "stop time"] {
+        if {abs($level - $before) > $settle_tolerance} {
+            error [format "output moved %.2f mV in the %.3g ns before the %s, more than %.2f mV, so the cell has not settled" \
+                [expr {abs($level - $before) * 1e3}] [expr {$settle_span * 1e9}] $place [expr {$settle_tolerance * 1e3}]]
         }
     }
     set delays {}
@@ -421,6 +462,8 @@ proc delay::main {arguments} {
     set vin [voltage [dict get $setup input]]
     set slew [dict get $options slew]
     set load [dict get $options load]
+    variable divisor
+    set divisor [dict get $options divisor]
     set supplies {}
     dict for {port volts} $levels { lappend supplies "$port [format %.4g $volts] V" }
     set held_levels {}

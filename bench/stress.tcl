@@ -37,9 +37,26 @@ namespace eval stress {
         2.5ns_1fF 2.5e-9 1e-15
         2.5ns_300fF 2.5e-9 300e-15
     }
-    variable longest_step 2e-12
-    variable steps_per_ramp 25
     variable rail_share 0.1
+
+    # Step control. With ngspice's default truncation tolerances the step
+    # never left its maximum on these femtofarad nodes, so every run cost
+    # its stop time over the maximum step. A tight trtol lets ngspice place
+    # fine steps on the edges and coarse ones between them, and reltol 1e-4
+    # keeps the Newton error well below the 1 mV that the figures need. A
+    # divisor above one divides the maximum step by it and trtol by its cube,
+    # which shortens every step about as much, for the study that compares a
+    # case with its quarter-step run.
+    variable longest_step 400e-12
+    variable truncation 0.003
+    variable relative 1e-4
+    variable divisor 1
+
+    # Every probed node must move less than the tolerance over the last span
+    # before each input edge and before the stop time.
+    variable settle_span 1e-9
+    variable settle_tolerance 1e-3
+    variable end_margin 1e-12
 
     # Power-up cases of the ladder
     variable ramp_cases {together late floating}
@@ -50,7 +67,11 @@ namespace eval stress {
     variable ramp_pulse 100e-9
     variable ramp_slew 50e-12
     variable ramp_load 10e-15
-    variable ramp_step 0.5e-9
+
+    # A floating VBIAS drifts too slowly for the truncation error to notice,
+    # so the power-up cases keep a short maximum step.
+    variable ramp_step 1e-9
+    variable ramp_truncation 1e-3
     variable ramp_switch {ron=10 roff=1e12}
     variable ramp_settled 0.9
 
@@ -69,7 +90,7 @@ proc stress::fail {message} {
 
 proc stress::options {arguments} {
     variable root
-    set result [dict create netlist "" ramps 0 \
+    set result [dict create netlist "" ramps 0 divisor 1 \
         clamp [file join $root build extracted plest_tapladder_1.spice]]
     set count [llength $arguments]
     for {set index 0} {$index < $count} {incr index} {
@@ -80,7 +101,15 @@ proc stress::options {arguments} {
                 if {$index + 1 >= $count} { error "$option needs a path" }
                 dict set result [string range $option 1 end] [lindex $arguments [incr index]]
             }
-            default { error "unknown option $option, expected -netlist PATH, -ramps or -clamp PATH" }
+            -step_divisor {
+                if {$index + 1 >= $count} { error "$option needs a whole number" }
+                set value [lindex $arguments [incr index]]
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "$option needs a whole number of at least 1, not '$value'"
+                }
+                dict set result divisor $value
+            }
+            default { error "unknown option $option, expected -netlist PATH, -ramps, -clamp PATH or -step_divisor N" }
         }
     }
     return $result
@@ -365,12 +394,15 @@ proc stress::measures {devices} {
     return [list $saved $lines]
 }
 
-# Place the two input edges of a transient case and its time step.
-proc stress::timing {slew load} {
+# Place the two input edges of a transient case and its longest step. The
+# cell settles for as long as in the delay bench, so that a slow cell has
+# settled before the second edge and before the stop time.
+proc stress::timing {cell slew load} {
     variable longest_step
-    variable steps_per_ramp
-    set timing [delay::timing $slew $load]
-    dict set timing step [expr {min($longest_step, [dict get $timing ramp] / $steps_per_ramp)}]
+    variable truncation
+    set timing [delay::timing $slew $load [delay::settling [delay::setup $cell]]]
+    dict set timing step $longest_step
+    dict set timing truncation $truncation
     return $timing
 }
 
@@ -386,10 +418,14 @@ proc stress::supplies {roles levels} {
 }
 
 proc stress::deck {title includes instances sources saved measures timing extra} {
+    variable relative
+    variable divisor
     dict with timing {}
     set lines [list "* $title"]
     foreach path $includes { lappend lines ".include \"$path\"" }
+    set step [expr {$step / $divisor}]
     set lines [concat $lines $instances $sources [list \
+        [format ".option reltol=%g trtol=%.6g" $relative [expr {$truncation / $divisor ** 3}]] \
         ".control" \
         "set num_threads=1" \
         "set rndseed=$stress::seed" \
@@ -398,25 +434,80 @@ proc stress::deck {title includes instances sources saved measures timing extra}
     return [join $lines \n]\n
 }
 
+# Return the control lines that read every probe at both ends of each quiet
+# span, given as {name end length}.
+proc stress::settle_measures {probes spans} {
+    set lines {}
+    set index 0
+    foreach probe $probes {
+        foreach {name end length} $spans {
+            lappend lines \
+                [format "meas tran stress_settle_%d_%s_start find %s at=%.6g" $index $name $probe [expr {$end - $length}]] \
+                [format "meas tran stress_settle_%d_%s_end find %s at=%.6g" $index $name $probe $end]
+        }
+        incr index
+    }
+    return $lines
+}
+
+# Fail when a probe moved more than the tolerance over a quiet span.
+proc stress::check_settled {found probes spans case} {
+    variable settle_tolerance
+    set index 0
+    foreach probe $probes {
+        foreach {name end length} $spans {
+            set values {}
+            foreach side {start end} {
+                set key stress_settle_${index}_${name}_$side
+                if {![dict exists $found $key]} { error "measurement $key is missing in case $case" }
+                lappend values [lindex [dict get $found $key] 0]
+            }
+            set moved [expr {abs([lindex $values 1] - [lindex $values 0])}]
+            if {$moved > $settle_tolerance} {
+                error [format "%s moved %.2f mV in the %.3g ns before the %s of case %s, more than %.2f mV, so the cell has not settled" \
+                    $probe [expr {$moved * 1e3}] [expr {$length * 1e9}] \
+                    [expr {$name eq "stop" ? "stop time" : "$name edge"}] $case [expr {$settle_tolerance * 1e3}]]
+            }
+        }
+        incr index
+    }
+}
+
 # Return the transient deck of one case, switching INPUT or else the first input.
 proc stress::transient_deck {cell header copy connection levels slew load saved measures {input ""}} {
+    variable end_margin
     set roles [dict get $connection roles]
     if {$input eq ""} { set input [node $roles input] }
     set output [node $roles output]
     set high [dict get $levels $input]
-    set timing [timing $slew $load]
+    set timing [timing $cell $slew $load]
     dict with timing {}
     set sources [concat [supplies $roles $levels] [held $roles $levels $input] [list \
         [format "VINPUT %s 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" $input \
             $rise [expr {$rise + $ramp}] $high $fall $high [expr {$fall + $ramp}]] \
         [format "CLOAD %s 0 %.6g" $output $load]]]
-    set extra [list \
+    set probes [probes $saved $output]
+    set extra [concat [list \
         [format "meas tran stress_output_first find v(%s) at=%.6g" $output $fall] \
-        [format "meas tran stress_output_second find v(%s) at=%.6g" $output [expr {$stop - $step}]]]
-    lappend saved "v($output)"
+        [format "meas tran stress_output_second find v(%s) at=%.6g" $output [expr {$stop - $end_margin}]]] \
+        [settle_measures $probes [spans $timing]]]
     return [deck "stress bench $cell, [format %.4g [expr {$slew * 1e12}]] ps, [format %.4g [expr {$load * 1e15}]] fF" \
         [list $header $copy] [list "XDUT [dict get $connection nodes] $cell"] $sources \
-        [lsort -unique $saved] $measures $timing $extra]
+        $probes $measures $timing $extra]
+}
+
+# Return every probed node of a deck, the output included, in a fixed order.
+proc stress::probes {saved output} {
+    return [lsort -unique [concat $saved [list "v($output)"]]]
+}
+
+# Return the quiet spans of a transient case: one ending at the second input
+# edge, one at the stop time.
+proc stress::spans {timing} {
+    variable end_margin
+    variable settle_span
+    return [list second [dict get $timing fall] $settle_span \
+        stop [expr {[dict get $timing stop] - $end_margin}] $settle_span]
 }
 
 # Place the power-up ramp, the bias connection and the input toggle.
@@ -428,13 +519,15 @@ proc stress::ramp_timing {} {
     variable ramp_pulse
     variable ramp_slew
     variable ramp_step
+    variable ramp_truncation
     variable ramp_settled
     set up [expr {$ramp_lead + $ramp_time}]
     set rise [expr {$up + $ramp_toggle}]
     set fall [expr {$rise + $ramp_pulse}]
     return [dict create up $up settled [expr {$ramp_lead + $ramp_settled * $ramp_time}] \
         connect [expr {$up + $ramp_bias_delay}] rise $rise fall $fall \
-        ramp [expr {$ramp_slew / 0.6}] stop [expr {$fall + $ramp_pulse}] step $ramp_step]
+        ramp [expr {$ramp_slew / 0.6}] stop [expr {$fall + $ramp_pulse}] step $ramp_step \
+        truncation $ramp_truncation]
 }
 
 # Return the power-up deck of case NAME with the cell and the clamp.
@@ -487,13 +580,23 @@ proc stress::ramp_deck {name cell clamp header copies connection clamp_nodes lev
             [expr {$fall + $ramp}]] \
         [format "CLOAD %s 0 %.6g" $output $ramp_load] \
         ".option method=gear"
-    set extra [list \
+    set probes [probes [concat $saved [list "v($bias)"]] $output]
+    set extra [concat [list \
         [format "meas tran stress_bias_low min v(%s) from=%.6g to=%.6g" $bias $settled $stop] \
-        [format "meas tran stress_bias_high max v(%s) from=%.6g to=%.6g" $bias $settled $stop]]
-    lappend saved "v($bias)"
+        [format "meas tran stress_bias_high max v(%s) from=%.6g to=%.6g" $bias $settled $stop]] \
+        [settle_measures $probes [ramp_spans $timing]]]
     return [deck "stress bench $cell with $clamp, power-up with bias $name" [concat [list $header] $copies] \
         [list "XDUT [dict get $connection nodes] $cell" "XCLAMP $clamp_nodes $clamp"] \
-        $sources [lsort -unique $saved] $measures $timing $extra]
+        $sources $probes $measures $timing $extra]
+}
+
+# Return the quiet spans of a power-up case: one ending at the input's rising
+# edge, after the supplies and the bias have settled, and one at the stop time.
+proc stress::ramp_spans {timing} {
+    variable end_margin
+    variable settle_span
+    return [list rise [dict get $timing rise] $settle_span \
+        stop [expr {[dict get $timing stop] - $end_margin}] $settle_span]
 }
 
 # Read the measurements of one run as {name {value time}}.
@@ -735,6 +838,7 @@ proc stress::transients {folder header cell connection levels devices} {
                 $slew $load $saved $lines $input]
             lassign [run $folder $deck_name $deck] found rows
             set records [concat $records [collect $found $devices $case]]
+            check_settled $found [probes $saved [node $roles output]] [spans [timing $cell $slew $load]] $case
 
             # show whether the output settled before each edge
             set settled {}
@@ -767,6 +871,9 @@ proc stress::ramps {folder header cell clamp connection clamp_nodes levels devic
         set deck [ramp_deck $name $cell $clamp $header $copies $connection $clamp_nodes $levels $saved $lines]
         lassign [run $folder stress_$name $deck] found rows
         set case_records [collect $found $devices $name]
+        set roles [dict get $connection roles]
+        check_settled $found [probes [concat $saved [list "v([node $roles half])"]] [node $roles output]] \
+            [ramp_spans [ramp_timing]] $name
         set records [concat $records $case_records]
         foreach key {stress_bias_low stress_bias_high} {
             if {![dict exists $found $key]} { error "measurement $key is missing in case $name" }
@@ -822,6 +929,8 @@ proc stress::main {arguments} {
     # read the corner and the netlist
     set options [options $arguments]
     set ramps [dict get $options ramps]
+    variable divisor
+    set divisor [dict get $options divisor]
     set folder [setting SIGNOFF_DIR]
     set header [file normalize [setting SIGNOFF_HEADER]]
     read_text $header
@@ -836,6 +945,7 @@ proc stress::main {arguments} {
     set supplies {}
     dict for {node level} $levels { lappend supplies "[string toupper $node] $level V" }
     puts "stress: $cell at corner $corner, $temperature C, [join $supplies {, }], [llength $devices] devices"
+    if {$divisor > 1} { puts "stress: every time step divided by $divisor" }
     file mkdir $folder
     write_text [file join $folder stress_cell.spice] $copy
     set devices [attach $devices xdut $cell $ports [dict get $connection nodes]]

@@ -55,11 +55,41 @@ set listed 0
 set seen [dict create]
 set broken {}
 
-# Run each test file in its own process
+# Collect the output of one test file's process until it ends
+proc receive {channel file} {
+    global outputs running
+    dict append outputs $file [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} { dict append outputs $file "\n$message" }
+    puts "finished [file tail $file]"
+    incr running -1
+}
+
+# Run the test files side by side, one process each and as many as there
+# are cores, because the bench tests simulate for minutes each
+set workers 1
+catch {set workers [exec nproc]}
+set outputs [dict create]
+set running 0
+set queue $files
+while {[llength $queue] || $running > 0} {
+    while {[llength $queue] && $running < $workers} {
+        set queue [lassign $queue file]
+        puts "running [file tail $file]"
+        dict set outputs $file ""
+        set channel [open |[list $tclsh $file 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list receive $channel $file]
+        incr running
+    }
+    vwait running
+}
+
+# Judge each file's output in order
 foreach file $files {
     set name [file tail $file]
-    puts "running $name"
-    catch {exec $tclsh $file 2>@1} output
+    set output [dict get $outputs $file]
     set summary [regexp -all -inline -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
     if {[llength $summary] != 5} {
         puts $output

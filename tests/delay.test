@@ -74,13 +74,19 @@ proc printed {output} {
 }
 
 # Measurements of a buffer at 1.2 V, with input edges from 100 ps and 3.583 ns
+# Each quiet reading, 1 ns before an edge or the stop, equals the reading at
+# the edge unless given.
 proc buffer {args} {
-    return [dict merge {
+    set found [dict merge {
         input_rise 1.4e-10 input_fall 3.64e-09
         output_rise 2.4e-10 output_fall 3.84e-09
         output_before 0.0 output_between 1.2 output_after 0.0
         charge_vdd_first -1.5e-14 charge_vdd_second -2e-15
         supply_vdd_low -4e-11 supply_vdd_high -2e-11} $args]
+    foreach {quiet level} {output_quiet_first output_between output_quiet_second output_after} {
+        if {![dict exists $args $quiet]} { dict set found $quiet [dict get $found $level] }
+    }
+    return $found
 }
 
 proc inverter {args} {
@@ -90,7 +96,7 @@ proc inverter {args} {
 
 # Measurements of a ladder shifter, VDD at 2.4 V and VBIAS at 1.2 V
 proc ladder {args} {
-    return [dict merge [buffer input_fall 1.0625e-08 output_fall 1.0825e-08 output_between 2.4 \
+    return [dict merge [buffer input_fall 6.0625e-08 output_fall 6.0825e-08 output_between 2.4 \
         charge_vdd_first -1.2e-13 charge_vdd_second -9e-14 \
         charge_vbias_first 4e-14 charge_vbias_second -2.5e-14 \
         supply_vdd_low -3e-10 supply_vdd_high -5e-10 \
@@ -108,7 +114,7 @@ proc ladder_figures {found} {
 
 # Measurements of the isolation cell from A at 3.3 V, VDDL passing through
 proc isolation {args} {
-    return [dict merge [buffer output_between 3.3 \
+    return [dict merge [buffer input_fall 5.064e-08 output_fall 5.084e-08 output_between 3.3 \
         charge_vdd_first -4e-13 charge_vdd_second -3e-13 supply_vdd_low -3e-13 supply_vdd_high -6e-13 \
         charge_vddl_first 0.0 charge_vddl_second 0.0 supply_vddl_low 0.0 supply_vddl_high 0.0] $args]
 }
@@ -196,6 +202,19 @@ test delay-return-past {a second edge that does not return fails} -body {
     core_figures [inverter output_after 1.079]
 } -returnCodes error -result {output sits at 1.079 V after the second input edge, not within 0.12 V of 1.2 V}
 
+test delay-quiet-inside {an output that moves just under 1 mV before each edge and the stop is kept} -body {
+    list [dict get [rounded [core_figures [buffer output_quiet_first 1.19901 output_quiet_second -0.00099]]] rise_ps] \
+        [dict get [rounded [core_figures [inverter output_quiet_first 0.00099 output_quiet_second 1.20099]]] rise_ps]
+} -result {100 70}
+
+test delay-quiet-first {an output still rising 1.01 mV before the second input edge fails} -body {
+    core_figures [buffer output_quiet_first 1.19899]
+} -returnCodes error -result {output moved 1.01 mV in the 1 ns before the second input edge, more than 1.00 mV, so the cell has not settled}
+
+test delay-quiet-stop {an output still falling 1.01 mV before the stop time fails} -body {
+    core_figures [inverter output_quiet_second 1.20101]
+} -returnCodes error -result {output moved 1.01 mV in the 1 ns before the stop time, more than 1.00 mV, so the cell has not settled}
+
 test delay-window-inside {an output edge just before the next input edge is kept} -body {
     set fall [dict get [delay::timing $slew $load] fall]
     set figures [core_figures [buffer output_rise [expr {$fall - 1e-13}]]]
@@ -239,6 +258,25 @@ test delay-options-garbled {a load with a unit attached fails} -body {
 test delay-options-unknown {an unknown option fails} -body {
     delay::options {-slope 50}
 } -returnCodes error -result {unknown option -slope}
+
+test delay-options-divisor {a step divisor is read as a whole number} -body {
+    dict get [delay::options {-step_divisor 4}] divisor
+} -result 4
+
+test delay-options-divisor-zero {a step divisor of zero fails} -body {
+    delay::options {-step_divisor 0}
+} -returnCodes error -result {-step_divisor needs a whole number of at least 1, not '0'}
+
+test delay-step-deck {a divisor of 4 divides the longest step by 4 and trtol by 64} -body {
+    set result {}
+    foreach divisor {1 4} {
+        set delay::divisor $divisor
+        set deck [delay::deck sg13g2_buf_1 header.spice cell.spice {input output supply_vdd 0} {VDD 1.2} 1.2 $slew $load 1]
+        lappend result [lsearch -all -inline -regexp [split $deck \n] {^(\.option|tran )}]
+    }
+    set delay::divisor 1
+    set result
+} -result {{{.option reltol=0.0001 trtol=0.0001} {tran 1e-10 7.06667e-09 0 1e-10}} {{.option reltol=0.0001 trtol=1.5625e-06} {tran 2.5e-11 7.06667e-09 0 2.5e-11}}}
 
 test delay-top {the top cell is found above its subcell} -body {
     set text [read_text [file join $cases delay_hierarchy.spice]]
@@ -300,7 +338,7 @@ test delay-parse-no-vbias {ladder output without the VBIAS current fails} -body 
 
 test delay-ladder-figures {the ladder's energy and leakage come per supply, VBIAS signed} -body {
     rounded [ladder_figures [ladder]]
-} -result {rise_ps 100 fall_ps 200 delay_ps 200 distortion_ps -100 distortion_abs_ps 100 leakage_vdd_low_pa 300 leakage_vdd_high_pa 500 leakage_vdd_worst_pa 500 leakage_vdd_magnitude_pa 500 energy_vdd_rise_fj 288 energy_vdd_fall_fj 216 leakage_vbias_low_pa 150 leakage_vbias_high_pa -280 leakage_vbias_worst_pa -280 leakage_vbias_magnitude_pa 280 energy_vbias_rise_fj -48 energy_vbias_fall_fj 30}
+} -result {rise_ps 100 fall_ps 200 delay_ps 200 distortion_ps -100 distortion_abs_ps 100 leakage_vdd_low_pa 300 leakage_vdd_high_pa 500 leakage_vdd_worst_pa 500 leakage_vdd_magnitude_pa 500 energy_vdd_rise_fj 287.9 energy_vdd_fall_fj 216 leakage_vbias_low_pa 150 leakage_vbias_high_pa -280 leakage_vbias_worst_pa -280 leakage_vbias_magnitude_pa 280 energy_vbias_rise_fj -47.98 energy_vbias_fall_fj 29.99}
 
 test delay-worst-order {the worst is the greater magnitude in either order, with its sign} -body {
     list [delay::worst 150 -280] [delay::worst -280 150] [delay::worst 280 -150] [delay::worst -150 280]
@@ -385,7 +423,7 @@ test delay-deck-held {the deck holds ISO at 0 V while A switches and A at its hi
         lappend result [lsearch -all -inline -regexp [split $deck \n] {^(XDUT|VHELD|VSUPPLY|VINPUT)}]
     }
     set result
-} -result {{{XDUT input held_iso output supply_vdd supply_vddl 0 plest_isolo_1} {VSUPPLY_VDD supply_vdd 0 3.3} {VSUPPLY_VDDL supply_vddl 0 1.2} {VHELD_ISO held_iso 0 0} {VINPUT input 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 3.58333e-09 3.3 3.66667e-09 0)}} {{XDUT held_a input output supply_vdd supply_vddl 0 plest_isolo_1} {VSUPPLY_VDD supply_vdd 0 3.3} {VSUPPLY_VDDL supply_vddl 0 1.2} {VHELD_A held_a 0 3.3} {VINPUT input 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 3.58333e-09 3.3 3.66667e-09 0)}}}
+} -result {{{XDUT input held_iso output supply_vdd supply_vddl 0 plest_isolo_1} {VSUPPLY_VDD supply_vdd 0 3.3} {VSUPPLY_VDDL supply_vddl 0 1.2} {VHELD_ISO held_iso 0 0} {VINPUT input 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 5.05833e-08 3.3 5.06667e-08 0)}} {{XDUT held_a input output supply_vdd supply_vddl 0 plest_isolo_1} {VSUPPLY_VDD supply_vdd 0 3.3} {VSUPPLY_VDDL supply_vddl 0 1.2} {VHELD_A held_a 0 3.3} {VINPUT input 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 5.05833e-08 3.3 5.06667e-08 0)}}}
 
 test delay-instances {a schematic's MOS lines become subcircuit calls, the model found on a continuation line too} -body {
     delay::instances ".subckt part A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.6u\nMP0 Y A\n+ VDD VDD sg13_hv_pmos w=1u l=0.5u\nCW Y VSS 1f\n.ends"
@@ -476,7 +514,7 @@ test delay-run-ladder {the ladder's figures are printed for VDD and VBIAS} -body
     lassign [run_bench ladder $ladder_case {} {} $folder] status output message
     set figures [printed $output]
     list $status [lindex [split $output \n] 0] [dict get $figures leakage_vbias_high_pa] [dict get $figures energy_vbias_rise_fj] $message
-} -result {0 {delay: plest_lsup24_1 at corner typ, VDD 2.4 V, VBIAS 1.2 V, input to 1.20 V, 50 ps slew, 10 fF load} -279.9 -49.95 {}}
+} -result {0 {delay: plest_lsup24_1 at corner typ, VDD 2.4 V, VBIAS 1.2 V, input to 1.20 V, 50 ps slew, 10 fF load} -279.9 -49.93 {}}
 
 test delay-run-no-vbias {ladder output without the VBIAS current fails the run} -body {
     set folder [fake_ngspice no_vbias [file join $cases delay_ladder_no_vbias.txt] 0]
@@ -720,7 +758,7 @@ test delay-ladder-liberty-leakage {each supply's leakage agrees with its own lea
 
 # Measurements of the 3.3 V up-shifter, whose VDDL drives one gate only
 proc upshifter {args} {
-    return [dict merge [buffer output_between 3.3 \
+    return [dict merge [buffer input_fall 2.064e-08 output_fall 2.084e-08 output_between 3.3 \
         charge_vdd_first -9.5e-14 charge_vdd_second -1.15e-13 supply_vdd_low -5.7e-13 supply_vdd_high -2.4e-13 \
         charge_vddl_first 9e-15 charge_vddl_second -9e-15 supply_vddl_low 0.0 supply_vddl_high 0.0] $args]
 }

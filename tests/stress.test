@@ -260,6 +260,85 @@ test stress-switched-stuck {an output that stays low fails} -body {
     stress::switched A:50ps_10fF 0.0 0.0 3.3
 } -returnCodes error -result {output of case A:50ps_10fF sits at 0.000 V before the second edge and 0.000 V at the end, not at opposite rails of 0 and 3.3 V, so a held input blocks it}
 
+# settling before the second edge and the stop time
+proc quiet {moves} {
+    set found {}
+    set index 0
+    foreach {second stop} $moves {
+        foreach {span move} [list second $second stop $stop] {
+            dict set found stress_settle_${index}_${span}_start [list 1.2 {}]
+            dict set found stress_settle_${index}_${span}_end [list [expr {1.2 + $move}] {}]
+        }
+        incr index
+    }
+    return $found
+}
+set quiet_probes {v(vdd) v(xdut.inner) v(y)}
+set quiet_spans {second 1.5e-8 1e-9 stop 3e-8 1e-9}
+
+test stress-settled-inside {probes that move just under 1 mV in either direction pass} -body {
+    stress::check_settled [quiet {0.00099 -0.00099 -0.00099 0.0 0.0 0.00099}] $quiet_probes $quiet_spans 50ps_10fF
+} -result {}
+
+test stress-settled-second {a probe that moves just over 1 mV before the second edge fails} -body {
+    stress::check_settled [quiet {0.0 0.0 0.00101 0.0 0.0 0.0}] $quiet_probes $quiet_spans 50ps_10fF
+} -returnCodes error -result {v(xdut.inner) moved 1.01 mV in the 1 ns before the second edge of case 50ps_10fF, more than 1.00 mV, so the cell has not settled}
+
+test stress-settled-stop {a probe that falls just over 1 mV before the stop time fails} -body {
+    stress::check_settled [quiet {0.0 0.0 0.0 0.0 0.0 -0.00101}] $quiet_probes $quiet_spans 18.6ps_300fF
+} -returnCodes error -result {v(y) moved 1.01 mV in the 1 ns before the stop time of case 18.6ps_300fF, more than 1.00 mV, so the cell has not settled}
+
+test stress-settled-missing {a probe without its reading fails} -body {
+    stress::check_settled [dict remove [quiet {0.0 0.0 0.0 0.0 0.0 0.0}] stress_settle_1_stop_start] \
+        $quiet_probes $quiet_spans 50ps_10fF
+} -returnCodes error -result {measurement stress_settle_1_stop_start is missing in case 50ps_10fF}
+
+test stress-spans {a case is judged before its second edge and before its stop time, after the cell's window} -body {
+    set timing [stress::timing plest_lsup24_1 50e-12 10e-15]
+    lmap value [stress::spans $timing] { expr {[string is double -strict $value] ? [format %.6g $value] : $value} }
+} -result {second 6.05833e-8 1e-9 stop 1.21066e-7 1e-9}
+
+test stress-ramp-spans {a power-up case is judged before its input rises and before its stop time} -body {
+    lmap value [stress::ramp_spans [stress::ramp_timing]] {
+        expr {[string is double -strict $value] ? [format %.6g $value] : $value}
+    }
+} -result {rise 3.01e-6 1e-9 stop 3.21e-6 1e-9}
+
+# time step
+test stress-step-option {a step divisor is read as a whole number} -body {
+    dict get [stress::options {-step_divisor 4}] divisor
+} -result 4
+
+test stress-step-option-zero {a step divisor of zero fails} -body {
+    stress::options {-step_divisor 0}
+} -returnCodes error -result {-step_divisor needs a whole number of at least 1, not '0'}
+
+test stress-step-option-garbled {a fractional step divisor fails} -body {
+    stress::options {-step_divisor 2.5}
+} -returnCodes error -result {-step_divisor needs a whole number of at least 1, not '2.5'}
+
+test stress-step-option-missing {a step divisor without its number fails} -body {
+    stress::options {-step_divisor}
+} -returnCodes error -result {-step_divisor needs a whole number}
+
+test stress-step-deck {a divisor of 4 divides the longest step by 4 and trtol by 64} -body {
+    set connection [stress::connect plest_lsdn12_1 {A Y VDD VSS}]
+    set result {}
+    foreach divisor {1 4} {
+        set stress::divisor $divisor
+        set deck [stress::transient_deck plest_lsdn12_1 header.spice cell.spice $connection {a 3.3 vdd 1.2} \
+            18.6e-12 300e-15 {v(a)} {}]
+        lappend result [lsearch -all -inline -regexp [split $deck \n] {^(\.option|tran )}]
+    }
+    set stress::divisor 1
+    set result
+} -result {{{.option reltol=0.0001 trtol=0.003} {tran 4e-10 3.0162e-08 0 4e-10}} {{.option reltol=0.0001 trtol=4.6875e-05} {tran 1e-10 3.0162e-08 0 1e-10}}}
+
+test stress-step-ramps {the power-up cases keep their own longest step and trtol} -body {
+    set timing [stress::ramp_timing]
+    list [dict get $timing step] [dict get $timing truncation]
+} -result {1e-9 1e-3}
+
 test stress-table-long-case {a case named after its input widens the case column, and the values stay aligned} -body {
     set devices [list [device XA sg13_hv_nmos 0.6]]
     set records {{0 gs ISO:18.6ps_300fF 3.3 1e-9} {0 gs A:50ps_10fF 3.2 2e-9}}
@@ -398,7 +477,7 @@ test stress-run-unset {a missing input level fails the run} -body {
 test stress-run-option {an unknown option fails the run} -body {
     lassign [run_bench option $netlist {-ramp}] status output message
     list $status $message
-} -result {1 {stress: unknown option -ramp, expected -netlist PATH, -ramps or -clamp PATH}}
+} -result {1 {stress: unknown option -ramp, expected -netlist PATH, -ramps, -clamp PATH or -step_divisor N}}
 
 test stress-run-no-bias {the power-up cases on a cell without bias port fail} -body {
     lassign [run_bench no_bias $netlist {-ramps}] status output message
@@ -419,6 +498,15 @@ test stress-run-fake {the stand-in's good output gives figures} -body {
     lassign [run_bench fake_good $two {} {} $folder] status output message
     list $status [dict get [printed $output] lv_gd_v] $message
 } -result {0 0.6000 {}}
+
+test stress-run-unsettled {a probe that still moves at the stop time fails the run} -body {
+    set text [read_text [file join $cases stress_run_good.txt]]
+    regsub -line {^stress_settle_1_stop_end\s*=.*$} $text {stress_settle_1_stop_end =  6.010100e-01} text
+    write_text [file join $work unsettled.txt] $text
+    set folder [fake_ngspice unsettled [file join $work unsettled.txt] 0]
+    lassign [run_bench fake_unsettled $two {} {} $folder] status output message
+    list $status [printed $output] $message
+} -result {1 {} {stress: v(xdut.middle) moved 1.01 mV in the 1 ns before the stop time of case 50ps_10fF, more than 1.00 mV, so the cell has not settled}}
 
 test stress-run-crash {an ngspice that exits with an error fails the run} -body {
     set folder [fake_ngspice crash [file join $cases stress_run_good.txt] 3]
@@ -574,7 +662,7 @@ test stress-isolation-decks {each deck switches its own input and holds the othe
         lappend result [lsearch -all -inline -regexp $lines {^(VHOLD|VINPUT|VVDD)}]
     }
     set result
-} -result {{{VVDD vdd 0 3.30} {VVDDL vddl 0 1.20} {VHOLD_ISO iso 0 0} {VINPUT a 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 3.58333e-09 3.3 3.66667e-09 0)}} {{VVDD vdd 0 3.30} {VVDDL vddl 0 1.20} {VHOLD_A a 0 3.30} {VINPUT iso 0 dc 0 pwl(0 0 1e-10 0 4.26667e-09 3.3 1.92667e-08 3.3 2.34333e-08 0)}}}
+} -result {{{VVDD vdd 0 3.30} {VVDDL vddl 0 1.20} {VHOLD_ISO iso 0 0} {VINPUT a 0 dc 0 pwl(0 0 1e-10 0 1.83333e-10 3.3 5.05833e-08 3.3 5.06667e-08 0)}} {{VVDD vdd 0 3.30} {VVDDL vddl 0 1.20} {VHOLD_A a 0 3.30} {VINPUT iso 0 dc 0 pwl(0 0 1e-10 0 4.26667e-09 3.3 6.62667e-08 3.3 7.04333e-08 0)}}}
 
 test stress-isolation-table {the table has a row for every device, pair and case of both inputs} -body {
     set rows 0
