@@ -130,24 +130,35 @@ proc char::crossing {times values level direction from to} {
 }
 
 # Integrate a waveform between two times inside the simulated window
+#
+# ngspice can write two points at the time of a breakpoint, the second one
+# already on the new slope. Each segment is integrated on its own, so the
+# window takes the value before a breakpoint at its end and the value after
+# it at its start, however long the step that leads up to it.
 proc char::integral {times values from to} {
-    set start [valueAt $times $values $from]
-    set stop [valueAt $times $values $to]
+    # Check both ends against the simulated window
+    foreach time [list $from $to] {
+        valueAt $times $values $time
+    }
     set sum 0.0
-    set previousTime $from
-    set previousValue $start
-    foreach time $times value $values {
-        if {$time <= $from} {
-            continue
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time > $from && $previousTime < $to && $time > $previousTime} {
+            set slope [expr {($value - $previousValue) / ($time - $previousTime)}]
+            set start [expr {max($previousTime, $from)}]
+            set stop [expr {min($time, $to)}]
+            set startValue [expr {$previousValue + $slope * ($start - $previousTime)}]
+            set stopValue [expr {$previousValue + $slope * ($stop - $previousTime)}]
+            set sum [expr {$sum + 0.5 * ($startValue + $stopValue) * ($stop - $start)}]
         }
         if {$time >= $to} {
             break
         }
-        set sum [expr {$sum + 0.5 * ($value + $previousValue) * ($time - $previousTime)}]
         set previousTime $time
         set previousValue $value
     }
-    return [expr {$sum + 0.5 * ($stop + $previousValue) * ($to - $previousTime)}]
+    return $sum
 }
 
 # Measure one edge of an arc run
