@@ -7,12 +7,20 @@ namespace eval char {
     variable windowPerSlew 3.0
     variable windowPerFarad 4e4
 
-    # Cap the time step at 2 ps even for slow ramps, because a slow input
-    # still gives fast output edges at small loads, and coarser steps moved
-    # their 20 to 80 percent times by up to a quarter
+    # Window grid and first time step
     variable stepsPerRamp 25
     variable shortestStep 0.2e-12
     variable longestStep 2e-12
+
+    # Leave the time step to ngspice's truncation error control. At the
+    # default trtol of 7 the control never acts on these fF-sized nets and
+    # every step is the longest one. At 1e-2 it places short steps on the
+    # edges and steps of up to 1 ns between them. reltol stays at 1e-4,
+    # because with the default 1e-3 the ladder's delays moved by up to 2 ps
+    # and the runs took no less time.
+    variable maximumStep 1e-9
+    variable truncation 1e-2
+    variable relative 1e-4
 }
 
 # Read the port order of a cell from its netlist
@@ -114,6 +122,9 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     variable stepsPerRamp
     variable shortestStep
     variable longestStep
+    variable maximumStep
+    variable truncation
+    variable relative
     variable thresholds
     variable loads
     set input [dict get $arc input]
@@ -127,9 +138,9 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     set ramp [expr {$slew / $share}]
     set step [expr {min(max($ramp / $stepsPerRamp, $shortestStep), $longestStep)}]
 
-    # Round the window up to whole time steps. With a window of a whole and
-    # a half steps, ngspice 45 ended some runs at the stop time with "Timestep
-    # too small" (a step of 2.5e-24 s), and a step more or less ran through.
+    # Round the window up to whole grid steps. With a window of a whole and
+    # a half steps of a fixed step, ngspice 45 ended some runs at the stop
+    # time with "Timestep too small" (a step of 2.5e-24 s).
     set window [expr {ceil($window / $step - 1e-9) * $step}]
     set rise $lead
     set fall [expr {$rise + $ramp + $window}]
@@ -154,6 +165,9 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     }
     lappend lines [instance $name $netlist] ""
 
+    # Step control
+    lappend lines [format ".option reltol=%g trtol=%g" $relative $truncation] ""
+
     # Simulate and save the waveforms
     set currents {}
     dict for {pin entry} [supplies $name] {
@@ -162,7 +176,7 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
         }
     }
     set columns [concat [list "v($input)" "v($output)"] $currents [list "i([source $input])"]]
-    lappend lines {*}[control [format "tran %.6g %.6g 0 %.6g" $step $stop $step] $columns]
+    lappend lines {*}[control [format "tran %.6g %.6g 0 %.6g" $step $stop $maximumStep] $columns]
 
     # Describe both edges for the measurement
     set row [dict get [cell $name] row]
