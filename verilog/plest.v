@@ -82,7 +82,7 @@ module plest_lsup24_1 (A, Y);
 
 	specify
 		// cell_rise and cell_fall of A to Y, interpolated at 50 ps slew and 10 fF load
-		(A => Y) = (0.981, 1.158);
+		(A => Y) = (0.982, 1.157);
 	endspecify
 
 endmodule
