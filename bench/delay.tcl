@@ -45,7 +45,7 @@ namespace eval delay {
     # Step control as in the stress bench, with a tighter trtol because the
     # ladder's slowest edges need it for 0.5 ps. A divisor above one shortens
     # every step by that factor, for the step study.
-    variable longest_step 100e-12
+    variable longest_step 1e-9
     variable truncation 1e-4
     variable relative 1e-4
     variable divisor 1

@@ -47,7 +47,7 @@ namespace eval stress {
     # divisor above one divides the maximum step by it and trtol by its cube,
     # which shortens every step about as much, for the study that compares a
     # case with its quarter-step run.
-    variable longest_step 400e-12
+    variable longest_step 1e-9
     variable truncation 0.003
     variable relative 1e-4
     variable divisor 1

@@ -276,7 +276,7 @@ test delay-step-deck {a divisor of 4 divides the longest step by 4 and trtol by 
     }
     set delay::divisor 1
     set result
-} -result {{{.option reltol=0.0001 trtol=0.0001} {tran 1e-10 7.06667e-09 0 1e-10}} {{.option reltol=0.0001 trtol=1.5625e-06} {tran 2.5e-11 7.06667e-09 0 2.5e-11}}}
+} -result {{{.option reltol=0.0001 trtol=0.0001} {tran 1e-09 7.06667e-09 0 1e-09}} {{.option reltol=0.0001 trtol=1.5625e-06} {tran 2.5e-10 7.06667e-09 0 2.5e-10}}}
 
 test delay-top {the top cell is found above its subcell} -body {
     set text [read_text [file join $cases delay_hierarchy.spice]]

@@ -332,7 +332,7 @@ test stress-step-deck {a divisor of 4 divides the longest step by 4 and trtol by
     }
     set stress::divisor 1
     set result
-} -result {{{.option reltol=0.0001 trtol=0.003} {tran 4e-10 3.0162e-08 0 4e-10}} {{.option reltol=0.0001 trtol=4.6875e-05} {tran 1e-10 3.0162e-08 0 1e-10}}}
+} -result {{{.option reltol=0.0001 trtol=0.003} {tran 1e-09 3.0162e-08 0 1e-09}} {{.option reltol=0.0001 trtol=4.6875e-05} {tran 2.5e-10 3.0162e-08 0 2.5e-10}}}
 
 test stress-step-ramps {the power-up cases keep their own longest step and trtol} -body {
     set timing [stress::ramp_timing]
