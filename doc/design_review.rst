@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and a second review of the plan followed as a list of cases. This table keeps every finding with the fix that the project took and the test, run or pending row that covers it. A row whose part is not built yet names its pending row in signoff/pending and the issue that will build it.
+The plan was reviewed once before any design work, a second review of the plan followed as a list of cases, and a third review read the later additions. These tables keep every finding with the fix that the project took and the test, run or pending row that covers it. A row whose part is not built yet names its pending row in signoff/pending and the issue that will build it.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - The CI budget did not close on 2 cores.
      - high
      - A 5 by 5 grid on every machine, installs and tests budgeted, a reserve on 2 cores, every step measured on all cores and on two.
-     - The characteriser's grid in char/; the measured steps in doc/ci_budget.md. The signoff step on two cores and the characterisation step on eight cores are over their budgets and stay as the pending rows ``plan:budget:signoff_two_cores`` and ``plan:budget:characterisation_eight_cores``.
+     - The characteriser's grid in char/; the measured steps in doc/ci_budget.md. Every step now fits its budget on eight cores and on two (signoff 17.8 minutes on two cores, characterisation 68 s on eight), but with every cell of the plan still to come the two-core run is projected at 75 minutes, which stays as the pending row ``plan:budget:projection_two_cores`` (third review, T4).
    * - R9
      - One signoff configuration would abut high cells beside core cells.
      - high
@@ -129,3 +129,37 @@ These cases were found by reading the plan. Each is entered here with what becam
      - The slow Liberty file of the high library is characterised at 3.0 V and 125 C, but the 3.3 V shifter is slowest at 3.6 V with a 1.08 V core, possibly at -40 C, so setup timing closed on it can be optimistic.
      - Built. signoff/plest_high.toml has a third corner, slow_high (ss, VDDL 1.08 V, VDD 3.60 V, 125 C), with its own Liberty file lib/plest_high_slow_1p08V_3p6V_125C.lib. 125 C is the slower temperature for plest_lsup33_1: its rise takes 889 ps at 125 C and 664 ps at -40 C on the schematic (doc/lsup33_sizing.md). The characteriser, the Liberty writer and check and bench/results.tcl read every corner from the ``[[corner]]`` tables of the configurations, so the list is written once.
      - The arcs, leakage and energy checks of signoff/plest_high.toml at slow_high; the rows ``lsup33_delay_slow_high`` and ``lsup33_duty_cycle_slow_high``; ``tests/char.test`` (char-config-1 to char-config-18) tests the corner reader and checks that the three configurations agree on typ and slow.
+
+Third review
+------------
+
+The third review read the plan's additions for the sequential cells, the down-shifter's overshoot, the kit's own shifters, the sg13_hv overshoot at a nominal periphery, the cost of the signoff step and the block's power intent, and ran two schematic decks of the non-overlap circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - T1
+     - The book's non-overlap loop senses its own outputs near half the supply, so a heavy load on one output delays its fall and the outputs overlap (525 ps with 300 fF on P and 1 fF on N), and each arc's delay depends on the other output's load.
+     - Not built yet. The loop takes its feedback from inner nodes and buffers P and N after it, and the gap rows run at unequal loads.
+     - Pending row ``plan:cell:plest_nonoverlap_1``.
+   * - T2
+     - A transient stopped by a count of settled steps drops its later events: the ladder's power-up decks are quiet from about 1.1 us until the late bias connects at 2.01 us and the input toggles at 3.01 us, and an ordinary case's second edge comes after a quiet first half.
+     - Built. No bench stops on a settle rule. Each transient runs to its last input or supply event plus a settling span, the cell's window after each input edge (bench/delay.tcl: 3 ns, 20 ns for plest_lsup33_1, 50 ns for plest_isolo_1, 60 ns for plest_lsup24_1, plus 40 ps per fF of load) and 100 ns after the last toggle of a power-up case. Every probed node must then move less than 1 mV in the last nanosecond before the second input edge and before the stop time, or the run fails; the delay bench judges its output the same way. With the 3 ns window that every cell had before, the complementary input of plest_lsup33_1 still moved by up to 366 mV in that nanosecond.
+     - ``tests/stress.test`` (stress-settled-inside, stress-settled-second, stress-settled-stop, stress-settled-missing, stress-run-unsettled, stress-spans, stress-ramp-spans) and ``tests/delay.test`` (delay-quiet-inside, delay-quiet-first, delay-quiet-stop) test the rule 0.01 mV either side of its limit; every stress, power-up and delay row of the three configurations runs under it (doc/ci_budget.md).
+   * - T3
+     - A pending row covers its whole figure, so a change that drives an sg13_hv node of plest_isolo_1 or plest_lsup33_1 further past 3.3 V still ends SIGNOFF OPEN.
+     - Not built yet. A binding guard row beside each pending overshoot row, at the recorded figure plus 10 mV.
+     - Pending row ``plan:review:overshoot_guards``.
+   * - T4
+     - The planned cells would take the whole run to about 79 minutes on two cores at the bench cost of that time.
+     - Built. Every transient bench and the characteriser let ngspice's truncation-error control choose the time step under a maximum step, chosen by comparing each cell's worst case with a run at a quarter of the step; no case, corner, ``at`` point, sample or cell was dropped. doc/ci_budget.md keeps the cost of every bench and a projected two-core total for every cell of the plan still to come. That total is 75 minutes, over the 60 allowed, so it stays as the pending row ``plan:budget:projection_two_cores`` and the ladder's benches must cost less before the next cell lands.
+     - ``tests/steps_stress.test``, ``tests/steps_ramps.test`` and ``tests/steps_delay.test`` compare the bench's step with a quarter of it on plest_lsup24_1's schematic at its worst device; ``tests/char.test`` (char-step-1, char-step-2) does the same for the characteriser; the study and the projection are in doc/ci_budget.md.
+   * - T5
+     - With level-shifter attributes only, a power-intent flow either declares no isolation on the core-to-2.4 V crossings or names a 3.3 V isolation cell on a 2.4 V net.
+     - Not built yet. Both enable shifters carry the level-shifter and the isolation attributes, with both enable-pin attributes on EN.
+     - Pending rows ``plan:cell:plest_lsup33en_1`` and ``plan:cell:plest_lsup24en_1``.

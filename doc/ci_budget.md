@@ -1,23 +1,129 @@
 # CI budget
 
-`.ci/run` prints the time of each of its steps and repeats them at the end. The figures below come from two runs of `bash .ci/run` in fresh clones of main on 2026-12-21, with an empty HOME, both at commit "Characterise the three libraries side by side in CI": one with all 8 cores of this machine and one under `taskset -c 0,1`. The results bench is not part of CI; its row comes from `make results` in the 8-core clone after its CI run, on all cores and under `taskset -c 0,1`. The times of the three signoff configurations are read from the times at which each wrote its report.
+`.ci/run` prints the time of each of its steps and repeats them at the end. The figures below come from four runs of `bash .ci/run` in fresh clones of main on 2026-12-21, with an empty HOME: before this change at commit "Share the strip column and gate shorthands of the ladder code instead of redefining them in each generator", and after it at commit "Let the stress and delay transients take steps of up to 1 ns, which agree with their quarter-step runs as 400 ps and 100 ps did", each once with all 8 cores of this machine and once under `taskset -c 0,1`. The two-core run before the change shared the machine with bench studies on the other six cores. The machine ran 1.5 to 1.8 times slower on that day than in the runs recorded earlier (898 s and 2777 s for the whole run at commit "Characterise the three libraries side by side in CI"), so compare only runs of the same day. The results bench is not part of CI; its row comes from `make results` in the clones after their CI runs.
 
-| Step | What runs | 8 cores | Budget on 8 cores | 2 cores | Budget on 2 cores |
-| --- | --- | ---: | ---: | ---: | ---: |
-| installs | apt-get update and install of tcl, tcllib, make, patch | 4 s | 2 min | 2 s | 2 min |
-| layouts, LEF, extraction | `make -j cells` (eighteen Magic runs and the three merged LEF files); the extraction runs in the next step | 1 s | 2 min | 3 s | 4 min |
-| characterisation, 5 by 5 | `make -j3 liberty`: `signoff extract` of the three libraries, 58 core runs and 56 ladder runs at two corners, 243 high runs at three corners, with their reruns, seven Liberty files, the attribute check and verilog/plest.v | 253 s | 3 min | 571 s | 12 min |
-| block place and route, GDS | not built yet | none | 3 min | none | 6 min |
-| own tests and the results bench | `tests/all.tcl` (569 tests, 2 listed misses), then `make results` | 127 s + 16 s | 2 min | 106 s + 25 s | 4 min |
-| signoff run | `signoff run` whole on signoff/plest_core.toml, signoff/plest_ladder.toml and signoff/plest_high.toml, with the ladder's and the high library's faults | 514 s | 15 min | 2094 s | 22 min |
-| whole `.ci/run` | | 898 s | 40 min | 2777 s | 60 min |
+| Step | What runs | Before, 8 cores | After, 8 cores | Budget on 8 cores | Before, 2 cores | After, 2 cores | Budget on 2 cores |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| installs | apt-get update and install of tcl, tcllib, make, patch | 6 s | 4 s | 2 min | 4 s | 6 s | 2 min |
+| layouts, LEF, extraction | `make -j cells`; the extraction runs in the next step | 3 s | 3 s | 2 min | 6 s | 6 s | 4 min |
+| characterisation, 5 by 5 | `make -j3 liberty`: `signoff extract` of the three libraries, 58 core, 56 ladder and 243 high runs with their reruns, seven Liberty files, the attribute check and verilog/plest.v | 371 s | 68 s | 3 min | 1155 s | 232 s | 12 min |
+| block place and route, GDS | not built yet | none | none | 3 min | none | none | 6 min |
+| own tests and the results bench | `tests/all.tcl` (570 tests before, 601 after, 2 listed misses), then `make results` | 194 s + not measured | 77 s + 12 s | 2 min | 197 s + not measured | 219 s + 21 s | 4 min |
+| signoff run | `signoff run` whole on the three configurations, faults included | 963 s | 337 s | 15 min | 3504 s | 1070 s | 22 min |
+| whole `.ci/run` | | 1537 s | 490 s | 40 min | 4866 s | 1533 s | 60 min |
 
-| signoff configuration | 8 cores | 2 cores |
-| --- | ---: | ---: |
-| plest_core | 67 s | 200 s |
-| plest_ladder | 324 s | 1271 s |
-| plest_high | 123 s | 623 s |
+`tests/all.tcl` now runs the test files side by side, as many as there are cores, because the time-step tests each simulate for a minute or more.
 
-Two steps are over their budget, and both stay on the pending list. Characterisation takes 4.2 minutes on eight cores against 3, because the high library now has a third corner (slow_high) and plest_lsup33_1's arcs need long windows, so the high library alone makes 243 of the 357 runs. Running the three libraries side by side (`make -j3`) gave no gain on eight cores, because every pool already keeps all cores busy. On two cores the step fits its 12 minutes.
+| signoff configuration, from its first file to its report | Before, 8 cores | After, 8 cores | Before, 2 cores | After, 2 cores |
+| --- | ---: | ---: | ---: | ---: |
+| plest_core | 99 s | 44 s | 320 s | 158 s |
+| plest_ladder | 595 s | 205 s | 2296 s | 660 s |
+| plest_high | 265 s | 84 s | 884 s | 248 s |
 
-The signoff step took 34.9 minutes on two cores against 22. The ladder takes 21 of them: each `at` case of a stress row is five transients of the 46-device cell on its extracted netlist, the power-up rows run three microsecond-long transients beside the end cell, and the fault runs its stress row again on the damaged copy. The high configuration takes 10.4 minutes, most of it in the spec rows: plest_isolo_1's stress rows (ten transients per `at` case), plest_lsup33_1's delay rows at 14 `at` points, its stress rows (five transients per case) and its mismatch row of 30 samples. Its fault rebuilds one cell and runs one delay row. The whole run still leaves 14 minutes of reserve on two cores and 25 on eight.
+## Where the signoff time goes
+
+Almost all of the signoff step is spent in the project's own benches. The table gives the CPU seconds of each `[[bench]]`, summed over every corner, `at` point and mismatch sample of the configuration, from the 8-core runs. Each figure is the sum of the spans from the first to the last file of each run folder; every run is one single-threaded ngspice process at a time, so a span is the CPU time of that run.
+
+| Configuration | Bench | Runs | Before (CPU s) | After (CPU s) |
+| --- | --- | ---: | ---: | ---: |
+| plest_core | stress_lsdn12 | 48 | 562 | 158 |
+| plest_core | threshold (DC sweeps, not changed) | 42 | 140 | 140 |
+| plest_core | delay_lsdn12 | 42 | 66 | 35 |
+| plest_ladder | stress_lsup24 | 16 | 1910 | 547 |
+| plest_ladder | delay_lsup24, with 30 mismatch samples | 44 | 1535 | 521 |
+| plest_ladder | ramps_lsup24 | 8 | 320 | 388 |
+| plest_ladder | stress_lsup24 on the bias fault | 8 | 795 | 73 |
+| plest_high | stress_isolo | 18 | 889 | 218 |
+| plest_high | stress_lsup33 | 20 | 680 | 139 |
+| plest_high | delay_lsup33, with 30 mismatch samples | 47 | 216 | 121 |
+| plest_high | clamp_isolo (DC sweeps, not changed) | 12 | 66 | 83 |
+| plest_high | delay_isolo and delay_isolo_iso | 4 | 13 | 7 |
+| plest_high | the two faults' rows | 8 | 13 | 9 |
+
+The stress bench runs five transients at each `at` point, ten for plest_isolo_1 with its two inputs. Their CPU seconds, summed over the configuration's points:
+
+| Cell | Points | 50 ps, 10 fF | 18.6 ps, 1 fF | 18.6 ps, 300 fF | 2.5 ns, 1 fF | 2.5 ns, 300 fF |
+| --- | ---: | --- | --- | --- | --- | --- |
+| plest_lsdn12_1 | 48 | 48 to 30 | 58 to 30 | 202 to 32 | 76 to 28 | 169 to 31 |
+| plest_lsup24_1 | 16 | 128 to 86 | 169 to 78 | 685 to 83 | 232 to 79 | 575 to 84 |
+| plest_isolo_1, A switching | 18 | 31 to 17 | 39 to 16 | 167 to 20 | 56 to 18 | 140 to 19 |
+| plest_isolo_1, ISO switching | 18 | 31 to 20 | 39 to 18 | 157 to 20 | 56 to 18 | 152 to 20 |
+| plest_lsup33_1 | 20 | 49 to 28 | 63 to 26 | 260 to 29 | 92 to 26 | 215 to 30 |
+
+Before the change every case cost its stop time over a step of at most 2 ps, so the 300 fF cases, whose windows are longest, cost the most. After it, a case costs about the same at every load. A ladder case takes about 5 s, 1.3 s of it for ngspice to load the models and solve the operating point, and a high-row case about 1 s, most of it that start-up. The power-up cases of the ladder cost about as much as before, because they were not converged before (see below). The CPU figures of this machine vary by about 15% from run to run.
+
+## Time step
+
+With ngspice's default truncation tolerances (trtol 7, chgtol 1e-14) the adaptive step never acts on nets of a few femtofarads, so every transient took exactly its stop time over its maximum step. Every transient bench, and the characteriser, now sets a tight trtol and reltol 1e-4 and lets ngspice place short steps on the edges and long ones between them. reltol 1e-4 matters, because at the default 1e-3 the Newton tolerance alone moved figures by about 1 mV and 1 ps.
+
+| Transients | Maximum step | trtol | reltol |
+| --- | ---: | ---: | ---: |
+| stress bench, five cases | 1 ns | 3e-3 | 1e-4 |
+| stress bench, power-up cases (Gear) | 1 ns | 1e-3 | 1e-4 |
+| delay bench | 1 ns | 1e-4 | 1e-4 |
+| characteriser, every arc | 1 ns | 1e-2 | 1e-4 |
+
+Each setting is the coarsest that agreed with a run whose every step is a quarter as long, within 1 mV (stress) or 0.5 ps (delay), on each cell's worst case. The quarter-step run divides the maximum step by 4 and trtol by 64, because the step of a second-order method goes with the cube root of trtol; it took 3.7 to 7.7 times the points. The benches take this as `-step_divisor 4`. The study ran every case of the worst `at` point of each cell on the extracted netlist, in the run folders of the 8-core run after the change, and compared each case's worst figure:
+
+| Bench | Cell, point | Worst case | At the bench's step | At a quarter | Largest difference over the point's cases | Points, step and quarter |
+| --- | --- | --- | ---: | ---: | ---: | ---: |
+| stress | plest_lsdn12_1, typ, 125 C, core 1.32 V, periphery 3.63 V | 18.6 ps, 1 fF, sg13_lv | 2.2187 V | 2.2188 V | 0.1 mV | 2864 and 11755 |
+| stress | plest_lsup24_1, typ, 25 C, core 1.20 V, ladder 2.64 V | 18.6 ps, 1 fF, sg13_lv | 1.4705 V | 1.4706 V | 0.3 mV | 5879 and 23880 |
+| stress | plest_isolo_1, typ, 25 C, periphery 3.30 V | A falling at 18.6 ps, 1 fF, sg13_hv gate | 3.8528 V | 3.8528 V | 0.4 mV | 8362 and 31216 |
+| stress | plest_lsup33_1, typ, 25 C, periphery 3.30 V | 18.6 ps, 300 fF, sg13_hv gate | 3.5979 V | 3.5979 V | 0.4 mV | 4192 and 15724 |
+| power-up | plest_lsup24_1 with plest_tapladder_1, typ, 25 C, ladder 2.64 V | VBIAS floating, sg13_lv | 2.1815 V | 2.1815 V | 0.1 mV (lowest VBIAS 0.0 mV) | 16469 and 74292 |
+| delay | plest_lsup24_1, slow, -40 C, ladder 1.944 V | fall | 4182.5 ps | 4182.6 ps | 0.1 ps | 3527 and 21418 |
+| delay | plest_lsup33_1, slow, 125 C, periphery 2.70 V | fall | 1250.8 ps | 1250.8 ps | 0.0 ps | 2190 and 8992 |
+| delay | plest_lsdn12_1, slow, -40 C, periphery 3.63 V | fall | 485.46 ps | 485.46 ps | 0.0 ps | 1582 and 12154 |
+| delay | plest_isolo_1 from A and from ISO, slow | ISO rise | 480.30 ps | 480.30 ps | 0.0 ps | 4160 and 16873 |
+
+Energies and leakage agreed within 0.2% in the same runs. The maximum steps of 400 ps (stress) and 100 ps (delay) tried first gave the same figures within 0.1 mV and 0.1 ps in every row of the 8-core run. Coarser truncation came too close to the limits or past them: trtol 1e-2 moved plest_lsup33_1's 2.5 ns case with 300 fF by 0.9 mV, the delay bench's trtol 3e-4 moved the ladder's schematic rise by 0.51 ps, and the power-up cases with a 2 ns maximum step moved the floating VBIAS's lowest level by 1.5 mV on the schematic, because a floating VBIAS drifts too slowly for the truncation error to notice.
+
+The characteriser's study ran fourteen arcs and then every arc of the three libraries at each candidate setting against its own quarter-step run. At 1 ns and trtol 1e-2 every delay and slew entry stays within 0.5 ps or 0.5%, using at most 0.84 of that allowance (plest_lsdn12_1's slow fall slew at 2.5 ns into 1 fF), and every energy entry within 2% except two VBIAS fall energies of plest_lsup24_1 where the table crosses zero (0.271 against 0.285 fJ and 0.480 against 0.501 fJ). trtol 3e-2 failed three slews. The Liberty files moved by at most 0.9 ps on any delay entry and 4.7 ps (0.19%) on any slew entry; the largest relative energy change is 0.025 fJ on a 0.26 fJ VBIAS entry. The study also found that `char::integral` took the value after a breakpoint across the whole last step of a window that ends on one, which moved an input charge by 3% at 100 ps steps; each segment is now integrated on its own.
+
+`tests/steps_stress.test`, `tests/steps_ramps.test` and `tests/steps_delay.test` run the same comparison on plest_lsup24_1's schematic (cells/plest_lsup24_1/plest_lsup24_1.cdl) for one case of each bench, at the worst device of the case, and fail if the two runs differ by more than 1 mV or 0.5 ps or if the quarter-step run took fewer than three times the points. `tests/char.test` (char-step-1 and char-step-2) does the same for the characteriser.
+
+## Stop time and settling
+
+No transient stops on a settle rule. A case runs to its last input or supply event plus a settling span: the cell's window after each input edge plus 40 ps per fF of load, and 100 ns after the last input edge of a power-up case. The windows are set per cell in bench/delay.tcl, which the stress bench shares:
+
+| Cell | Window |
+| --- | ---: |
+| plest_lsdn12_1 and the kit's cells | 3 ns |
+| plest_lsup33_1 | 20 ns |
+| plest_isolo_1 | 50 ns |
+| plest_lsup24_1 | 60 ns |
+
+Every node that the stress bench probes must move less than 1 mV in the last nanosecond before the second input edge and before the stop time (for a power-up case, before the input rises and before the stop time), or the run fails. The delay bench judges its output the same way. The windows are the shortest that pass this at every corner and case. Before the change every cell of the stress bench had 3 ns, and there the complementary input of plest_lsup33_1, which rises through its pass device, still moved by up to 366 mV in the last nanosecond, and the series node of plest_isolo_1 by 16 mV. Inner nodes of plest_lsup24_1 and plest_isolo_1 that only subthreshold current moves keep creeping for tens of nanoseconds, at about 2 mV per ns 20 ns after an edge and 0.8 mV per ns after 50 ns, so their windows are longer. A 2 us tail on the ladder's 50 ps case at typ raised no device's figure, so the creep does not hide a later maximum there.
+
+## Figures before and after
+
+Every spec row was compared between the 8-core runs before and after, at every `at` point. All agree within 1 mV, 0.5 ps and 2% except the rows below, whose old figures came from runs that had not settled or had not converged.
+
+| Rows | Before | After | Largest change at one point | Cause |
+| --- | ---: | ---: | --- | --- |
+| `lsup24_ramps_lv_limit_*`, `lsup24_ramps_vbias_window_*` (pending) | 2.1581 V, 1.9790 V | 2.1815 V, 1.9822 V | +41.8 mV at typ, -40 C, 2.64 V | the fixed 0.5 ns step read the power-up cases 8 mV to 33 mV low against their quarter-step run |
+| `lsup24_delay_*`, `lsup24_duty_cycle_*`, `lsup24_mismatch_delay` | 1680.3 ps, 4130.0 ps, 513.14 ps, 2016.97 ps, 1255.2 ps | 1702.7 ps, 4182.5 ps, 535.34 ps, 2069.34 ps, 1286.8 ps | +99 ps (3.6%) at slow, 125 C, 1.944 V | the ladder's fall depends on how long its inner nodes crept before the edge; with the old 10 ns window and the new step the fall was 4129.3 ps, within 0.7 ps of the old figure |
+| `lsup24_stress_lv_*`, `lsup24_stress_junction_*` | row figures unchanged within 0.1 mV | | -11.7 mV at typ, -40 C, 2.40 V | the second edge now starts from a settled cell, 60 ns after the first instead of 3 ns |
+| `lsup33_delay_slow`, `lsup33_duty_cycle_slow`, `lsup33_duty_cycle_slow_high` | 1249.64 ps, 322.33 ps, 169.15 ps | 1250.80 ps, 323.52 ps, 169.13 ps | +1.2 ps at slow, 125 C, 2.70 V; -0.67 ps at slow_high, 125 C | the output still moved 29 mV in the last nanosecond of the old 3 ns window at slow, 125 C and 2.70 V |
+
+The delay bench's energies move for the same reason: plest_lsup33_1's fall energy from VDD at typ rises from 461.8 fJ to 473.2 fJ (doc/results.md), and a plain deck with the same 20 ns windows gives 473.1 fJ (tests/delay.test, delay-upshifter-energy). The pending rows hold the new figures.
+
+## Cells still to come
+
+A cell lands only while the projected two-core total of `.ci/run`, with every cell of the plan still to come, stays under 60 minutes. Each cell below is costed at the measured two-core cost of its nearest built sibling in the run after the change: the CPU seconds of the sibling's benches and characterisation halved, with the benches that toggle each input counted once per input.
+
+| Cell | Sibling and assumptions | Benches | Characterisation | Total |
+| --- | --- | ---: | ---: | ---: |
+| plest_isohi_1 | plest_isolo_1 | 125 s | 66 s | 191 s |
+| plest_lsup33en_1 | plest_lsup33_1 with a second input, and plest_isolo_1's clamp bench | 207 s | 79 s | 286 s |
+| plest_lsup24en_1 | plest_lsup24_1 with a second input (its stress cases and 14 more delay runs), and a clamp bench at plest_isolo_1's cost times 6.6, the ratio of the two cells' stress cost per case | 1204 s | 208 s | 1412 s |
+| plest_nonoverlap_1 | plest_lsdn12_1: a gap bench as costly as its stress bench, 30 gap samples at the cost of a delay run, and delay runs for two outputs | 117 s | 41 s | 158 s |
+| plest_srlatch_1 | plest_lsdn12_1, delay runs for two inputs | 36 s | 41 s | 77 s |
+| plest_inv_1 | plest_lsdn12_1 | 18 s | 20 s | 38 s |
+| plest_buf_1 | plest_lsdn12_1 | 18 s | 20 s | 38 s |
+| the block | no sibling: the plan's 6 minutes for place and route, and 3 minutes for the routed checks of the three configurations | | | 540 s |
+| tests of the new parts | about 15 s each on two cores | | | 120 s |
+| signoff's own checks of the new cells | 15 s each; in the run after the change the checks other than the benches added at most 14 s to a configuration | | | 105 s |
+
+The run after the change took 1533 s on two cores, so the projected total is 1533 s + 2200 s + 540 s + 120 s + 105 s = 4498 s, or 75 minutes. It does not stay under 60 minutes, and the pending row `plan:budget:projection_two_cores` holds it. plest_lsup24en_1 alone would add 24 minutes, as much as its sibling's stress, power-up, delay and mismatch rows cost with a second input and a clamp bench. The next savings must come from these benches before any cell of the plan lands. About 1.3 s of each ladder case and most of each small cell's case is ngspice loading the models, so running the cases of one `at` point in one ngspice process would save roughly a quarter of the stress bench, and the 30 mismatch samples of plest_lsup24_1's delay row take two thirds of that bench.

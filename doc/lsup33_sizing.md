@@ -78,7 +78,7 @@ The extracted netlist carries 16.1 fF of wiring capacitance, of which 5.3 fF is 
 
 ## Extracted figures
 
-The spec rows of signoff/plest_high.toml run bench/delay.tcl on the extracted netlist at every `at` point, at 50 ps and 10 fF. These figures come from `signoff run signoff/plest_high.toml` (build/signoff/plest_high/spec/values.csv); the delay limits in that file are these worst figures with 20% margin.
+The spec rows of signoff/plest_high.toml run bench/delay.tcl on the extracted netlist at every `at` point, at 50 ps and 10 fF. These figures come from `signoff run signoff/plest_high.toml` (build/signoff/plest_high/spec/values.csv) in the CI run of 2026-12-21 that doc/ci_budget.md names; the delay limits in that file are these worst figures with 20% margin.
 
 | Corner | Temperature | VDD (V) | Rise (ps) | Fall (ps) | Rise minus fall (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
@@ -86,7 +86,7 @@ The spec rows of signoff/plest_high.toml run bench/delay.tcl on the extracted ne
 | typ | 25 C | 3.30 | 510 | 614 | -104 |
 | typ | 25 C | 3.63 | 537 | 570 | -33 |
 | typ | -40 C | 3.30 | 418 | 494 | -77 |
-| slow | 125 C | 2.70 | 927 | 1250 | -322 |
+| slow | 125 C | 2.70 | 927 | 1251 | -324 |
 | slow | 125 C | 3.00 | 982 | 1115 | -133 |
 | slow | 125 C | 3.30 | 1047 | 1033 | 14 |
 | slow | -40 C | 3.00 | 726 | 729 | -3 |
