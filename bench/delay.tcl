@@ -43,8 +43,8 @@ namespace eval delay {
     variable rail_share 0.1
 
     # Step control as in the stress bench, with a tighter trtol because the
-    # ladder's slowest edges need it for 0.5 ps. A divisor above one shortens
-    # every step by that factor, for the step study.
+    # ladder's slowest edges need it for 0.5 ps. A divisor above one divides
+    # the maximum step by it and trtol by its cube, for the step study.
     variable longest_step 1e-9
     variable truncation 1e-4
     variable relative 1e-4
