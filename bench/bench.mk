@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 RESULTS_CELLS := plest_lsdn12_1 plest_lsup24_1 plest_isolo_1 plest_lsup33_1
 RESULTS_LEF := lef/plest_core.lef lef/plest_ladder.lef lef/plest_high.lef
 RESULTS_KIT := sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4
-RESULTS_SOURCES := $(addprefix bench/,common.tcl delay.tcl results.tcl) \
+RESULTS_SOURCES := tcl/files.tcl $(addprefix bench/,common.tcl delay.tcl results.tcl) char/config.tcl \
 	signoff/plest_core.toml signoff/plest_ladder.toml signoff/plest_high.toml
 
 # Name the command as it was typed, with or without the top Makefile

@@ -439,9 +439,7 @@ proc clamp_ladder::spiceinit {folder} {
     set kit [file join [setting PDK_ROOT] ihp-sg13g2]
     set init [file join $kit libs.tech ngspice .spiceinit]
     set text [string map [list {$PDK_ROOT/$PDK} $kit] [read_text $init]]
-    set handle [open [file join $folder .spiceinit] w]
-    puts -nonewline $handle $text
-    close $handle
+    write_text [file join $folder .spiceinit] $text
 }
 
 # Write the corner's header and the kit's .spiceinit into a run folder.
@@ -450,11 +448,10 @@ proc clamp_ladder::prepare {folder process temp} {
     if {![file exists $library]} { error "missing $library" }
     file mkdir $folder
     spiceinit $folder
-    set handle [open [file join $folder header.spice] w]
-    puts $handle "* $process at $temp C, written by bench/clamp_ladder.tcl"
-    puts $handle ".lib \"$library\" mos_$process"
-    puts $handle ".temp $temp"
-    close $handle
+    write_text [file join $folder header.spice] [join [list \
+        "* $process at $temp C, written by bench/clamp_ladder.tcl" \
+        ".lib \"$library\" mos_$process" \
+        ".temp $temp" ""] \n]
     return [file join $folder header.spice]
 }
 
@@ -475,9 +472,7 @@ proc clamp_ladder::decks {folder header netlist ports devices process temp vdd} 
     }
     set jobs {}
     foreach {name text} $decks {
-        set handle [open [file join $folder $name] w]
-        puts -nonewline $handle $text
-        close $handle
+        write_text [file join $folder $name] $text
         lappend jobs [list $folder $name]
     }
     return $jobs
@@ -600,9 +595,7 @@ proc clamp_ladder::main {arguments} {
             set header [prepare $folder $process $temp]
         }
         set netlist [file join $folder netlist.spice]
-        set handle [open $netlist w]
-        puts -nonewline $handle $text
-        close $handle
+        write_text $netlist $text
         lappend all {*}[decks $folder $header $netlist $ports $devices $process $temp $vdd]
     }
 

@@ -1,6 +1,9 @@
 # Shared bench procs
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl files.tcl]
+
 namespace eval bench {
+    namespace import ::files::read_text ::files::write_text
     namespace export setting voltage read_text write_text seed netlist ports simulate parse
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -20,20 +23,6 @@ proc bench::voltage {name} {
         error "$name is not a positive voltage: $value"
     }
     return $value
-}
-
-proc bench::read_text {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc bench::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Return the netlist named on the command line, or SIGNOFF_NETLIST without one.

@@ -483,13 +483,9 @@ proc delay::main {arguments} {
     set copy [instances $text]
     if {$copy ne ""} {
         set netlist [file join [file normalize $folder] delay_cell.spice]
-        set handle [open $netlist w]
-        puts -nonewline $handle $copy
-        close $handle
+        write_text $netlist $copy
     }
-    set handle [open [file join $folder delay.sp] w]
-    puts -nonewline $handle [deck $cell $header $netlist $nodes $levels $vin $slew $load $seed $held_levels]
-    close $handle
+    write_text [file join $folder delay.sp] [deck $cell $header $netlist $nodes $levels $vin $slew $load $seed $held_levels]
 
     # simulate and print the figures
     set log [simulate $folder delay.sp]

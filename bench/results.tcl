@@ -141,7 +141,7 @@ proc results::load_corners {paths} {
     variable titles
     set seen {}
     foreach path $paths {
-        dict for {name entry} [char::readCorners $path] {
+        dict for {name entry} [char::read_corners $path] {
             set values [dict create process [dict get $entry process] temp [dict get $entry temp] \
                 vdd [dict get $entry vdd]]
             set values [dict merge $values [dict get $entry params]]
@@ -203,9 +203,7 @@ proc results::prepare {folder corner pdk} {
         lappend lines ".lib \"$path\" mos_$process"
     }
     lappend lines ".temp [dict get $corners $corner temp]" ""
-    set handle [open [file join $folder header.spice] w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
+    write_text [file join $folder header.spice] [join $lines \n]
     set init [file join $pdk libs.tech ngspice .spiceinit]
     if {![file exists $init]} { error "missing $init" }
     file copy $init [file join $folder .spiceinit]
@@ -452,11 +450,7 @@ proc results::main {arguments} {
     # write the page
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set text [document $cells $kit $areas $figures $setups ${-run} $date]
-    file mkdir [file dirname ${-output}]
-    set handle [open ${-output} w]
-    fconfigure $handle -encoding utf-8
-    puts -nonewline $handle $text
-    close $handle
+    write_text ${-output} $text utf-8
     puts "results: wrote ${-output}"
 }
 

@@ -90,10 +90,7 @@ proc threshold::main {} {
 
     # write the deck
     set nodes [connect [ports [read_text $netlist] $cell]]
-    file mkdir $folder
-    set handle [open [file join $folder threshold.sp] w]
-    puts -nonewline $handle [deck $header $netlist $nodes $vdd $vddh]
-    close $handle
+    write_text [file join $folder threshold.sp] [deck $header $netlist $nodes $vdd $vddh]
 
     # run ngspice on one thread
     set text [simulate $folder threshold.sp]

@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 export PDK_ROOT
 
-CHAR_COMMON := $(addprefix char/,common.tcl config.tcl corners.tcl cells.tcl logic.tcl)
+CHAR_COMMON := tcl/files.tcl $(addprefix char/,common.tcl config.tcl corners.tcl cells.tcl logic.tcl)
 CHAR_SIMULATION := $(CHAR_COMMON) $(addprefix char/,measure.tcl deck.tcl pool.tcl characterise.tcl)
 CHAR_WRITERS := $(CHAR_COMMON) $(addprefix char/,lef.tcl libparse.tcl liberty.tcl libcheck.tcl verilog.tcl)
 CHAR_ROWS := core ladder high

@@ -1,28 +1,25 @@
 # Cell characterisation
 
-set charDir [file dirname [file normalize [info script]]]
+set char_dir [file dirname [file normalize [info script]]]
 foreach part {common corners cells logic measure deck pool} {
-    source [file join $charDir $part.tcl]
+    source [file join $char_dir $part.tcl]
 }
 
 namespace eval char {
     # Reruns with a doubled window before a run fails
-    variable rerunLimit 4
+    variable rerun_limit 4
 
     variable store
     array set store {}
 }
 
 # Pick the first line of a run log that reports an error
-proc char::logError {folder} {
+proc char::log_error {folder} {
     set path [file join $folder ngspice.out]
     if {![file exists $path]} {
         return "no ngspice.out"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {[regexp -nocase {error|singular|too small|aborted} $line]} {
             return [string trim $line]
         }
@@ -31,7 +28,7 @@ proc char::logError {folder} {
 }
 
 # Name a side state for a folder
-proc char::stateName {state} {
+proc char::state_name {state} {
     if {[dict size $state] == 0} {
         return none
     }
@@ -45,7 +42,7 @@ proc char::stateName {state} {
 # Order a state by the cell's inputs
 proc char::canonical {name state} {
     set result [dict create]
-    foreach pin [pinsOf $name input] {
+    foreach pin [pins_of $name input] {
         if {[dict exists $state $pin]} {
             dict set result $pin [dict get $state $pin]
         }
@@ -54,53 +51,53 @@ proc char::canonical {name state} {
 }
 
 # Make the job of one arc point
-proc char::arcJob {runs corner name arc side row column netlist window attempt} {
+proc char::arc_job {runs corner name arc side row column netlist window attempt} {
     variable slews
     variable loads
     set slew [expr {[lindex $slews $row] * 1e-9}]
     set load [expr {[lindex $loads $column] * 1e-12}]
-    set built [arcDeck $name $arc $side $slew $load $corner $netlist $window]
-    set tag "[dict get $arc input]_[dict get $arc output]_[stateName $side]_${row}_${column}"
+    set built [arc_deck $name $arc $side $slew $load $corner $netlist $window]
+    set tag "[dict get $arc input]_[dict get $arc output]_[state_name $side]_${row}_${column}"
     return [dict merge $built [dict create \
-        label "$corner $name [dict get $arc input]->[dict get $arc output] [stateName $side] slew $row load $column" \
+        label "$corner $name [dict get $arc input]->[dict get $arc output] [state_name $side] slew $row load $column" \
         folder [file join $runs $corner $name arc_$tag] \
-        finish [namespace current]::finishArc \
+        finish [namespace current]::finish_arc \
         kind arc corner $corner cell $name arc $arc side $side row $row column $column \
         netlist $netlist window $window attempt $attempt base $runs]]
 }
 
 # Make the job of one leakage state
-proc char::leakJob {runs corner name state netlist} {
-    set built [leakDeck $name $state $corner $netlist]
+proc char::leak_job {runs corner name state netlist} {
+    set built [leak_deck $name $state $corner $netlist]
     return [dict merge $built [dict create \
-        label "$corner $name leakage [stateName $state]" \
-        folder [file join $runs $corner $name leak_[stateName $state]] \
-        finish [namespace current]::finishLeak \
+        label "$corner $name leakage [state_name $state]" \
+        folder [file join $runs $corner $name leak_[state_name $state]] \
+        finish [namespace current]::finish_leak \
         kind leak corner $corner cell $name state $state]]
 }
 
 # Check a finished run and read its waveforms
-proc char::readRun {job status} {
+proc char::read_run {job status} {
     set folder [dict get $job folder]
     if {$status ne "0"} {
-        error "ngspice exited with status $status: [logError $folder]"
+        error "ngspice exited with status $status: [log_error $folder]"
     }
-    set wave [readWave [file join $folder wave.txt] [dict get $job columns]]
-    checkStop $wave [dict get $job stop]
+    set wave [read_wave [file join $folder wave.txt] [dict get $job columns]]
+    check_stop $wave [dict get $job stop]
     return $wave
 }
 
 # Finish an arc run: store it, or widen its window
-proc char::finishArc {job status} {
+proc char::finish_arc {job status} {
     variable store
-    variable rerunLimit
-    set wave [readRun $job $status]
+    variable rerun_limit
+    set wave [read_run $job $status]
     set attempt [dict get $job attempt]
-    set measuredEdges {}
+    set measured_edges {}
     foreach edge [dict get $job edges] {
-        set measured [measureEdge $wave $edge]
+        set measured [measure_edge $wave $edge]
         set state [dict get $measured status]
-        set step [nextStep $state $attempt $rerunLimit]
+        set step [next_step $state $attempt $rerun_limit]
         if {$step eq "fail"} {
             if {$state eq "short"} {
                 error "[dict get $measured reason] after $attempt reruns"
@@ -110,31 +107,31 @@ proc char::finishArc {job status} {
         if {$step eq "rerun"} {
             set window [expr {2.0 * [dict get $job window]}]
             incr attempt
-            set next [arcJob [dict get $job base] [dict get $job corner] [dict get $job cell] \
+            set next [arc_job [dict get $job base] [dict get $job corner] [dict get $job cell] \
                 [dict get $job arc] [dict get $job side] [dict get $job row] [dict get $job column] \
                 [dict get $job netlist] $window $attempt]
-            dict set next note "[dict get $measured reason]; rerun $attempt of $rerunLimit with a [format %.3g [expr {$window * 1e9}]] ns window"
+            dict set next note "[dict get $measured reason]; rerun $attempt of $rerun_limit with a [format %.3g [expr {$window * 1e9}]] ns window"
             return $next
         }
-        dict set measured inputEdge [dict get $edge inputEdge]
+        dict set measured input_edge [dict get $edge input_edge]
         dict set measured direction [dict get $edge direction]
-        lappend measuredEdges $measured
+        lappend measured_edges $measured
     }
     set arc [dict get $job arc]
     set key [list [dict get $job corner] [dict get $job cell] arc [dict get $arc input] \
         [dict get $arc output] [dict get $job side] [dict get $job row] [dict get $job column]]
-    set store($key) $measuredEdges
+    set store($key) $measured_edges
     return ""
 }
 
 # Finish a leakage run
-proc char::finishLeak {job status} {
+proc char::finish_leak {job status} {
     variable store
-    set wave [readRun $job $status]
+    set wave [read_run $job $status]
     set name [dict get $job cell]
     set state [dict get $job state]
     set corner [dict get $job corner]
-    set measured [measureLeak $wave $name $state $corner]
+    set measured [measure_leak $wave $name $state $corner]
     if {[dict get $measured status] ne "ok"} {
         error [dict get $measured reason]
     }
@@ -143,29 +140,29 @@ proc char::finishLeak {job status} {
 }
 
 # List the jobs of one cell at one corner
-proc char::cellJobs {runs corner name netlists} {
+proc char::cell_jobs {runs corner name netlists} {
     variable slews
     variable loads
-    variable windowBase
-    variable windowPerSlew
-    variable windowPerFarad
+    variable window_base
+    variable window_per_slew
+    variable window_per_farad
     variable thresholds
     set netlist [file join $netlists $name.spice]
     set kind [dict get [cell $name] kind]
     set jobs {}
 
     # Skip taps and fillers with no devices
-    if {$kind in {tap fill} && ![hasDevices $netlist]} {
+    if {$kind in {tap fill} && ![has_devices $netlist]} {
         return {}
     }
 
     # Leakage states
-    foreach state [vectors [pinsOf $name input]] {
-        lappend jobs [leakJob $runs $corner $name $state $netlist]
+    foreach state [vectors [pins_of $name input]] {
+        lappend jobs [leak_job $runs $corner $name $state $netlist]
     }
 
     # Arc points, each starting with a window for its slew and load
-    set share [expr {0.01 * ([dict get $thresholds slewUpper] - [dict get $thresholds slewLower])}]
+    set share [expr {0.01 * ([dict get $thresholds slew_upper] - [dict get $thresholds slew_lower])}]
     foreach arc [arcs $name] {
         if {[dict get $arc sense] eq "non_unate"} {
             error "$name: arc [dict get $arc input] to [dict get $arc output] is non-unate, which the characteriser does not handle"
@@ -175,8 +172,8 @@ proc char::cellJobs {runs corner name netlists} {
                 for {set column 0} {$column < [llength $loads]} {incr column} {
                     set ramp [expr {[lindex $slews $row] * 1e-9 / $share}]
                     set load [expr {[lindex $loads $column] * 1e-12}]
-                    set window [expr {$windowBase + $windowPerSlew * $ramp + $windowPerFarad * $load}]
-                    lappend jobs [arcJob $runs $corner $name $arc $side $row $column $netlist $window 0]
+                    set window [expr {$window_base + $window_per_slew * $ramp + $window_per_farad * $load}]
+                    lappend jobs [arc_job $runs $corner $name $arc $side $row $column $netlist $window 0]
                 }
             }
         }
@@ -194,23 +191,23 @@ proc char::assemble {corner name} {
 
     # Leakage per state and supply, and the worst state
     set states {}
-    foreach state [vectors [pinsOf $name input]] {
+    foreach state [vectors [pins_of $name input]] {
         set key [list $corner $name leak $state]
         if {[info exists store($key)]} {
             lappend states [dict create state $state power [dict get $store($key) power]]
         }
     }
     if {[llength $states] > 0} {
-        dict set result leakage [dict create states $states worst [worstLeakage $states]]
+        dict set result leakage [dict create states $states worst [worst_leakage $states]]
     }
 
     # Tables of each arc, the slowest side state point by point
-    set arcResults {}
+    set arc_results {}
     set charges [dict create]
     foreach arc [arcs $name] {
         set input [dict get $arc input]
         set output [dict get $arc output]
-        set byState {}
+        set by_state {}
         foreach side [dict get $arc states] {
             set tables [dict create]
             for {set row 0} {$row < [llength $slews]} {incr row} {
@@ -222,15 +219,15 @@ proc char::assemble {corner name} {
                     set load [expr {[lindex $loads $column] * 1e-12}]
                     foreach edge $store($key) {
                         set direction [dict get $edge direction]
-                        set after [canonical $name [dict merge $side [dict create $input [expr {[dict get $edge inputEdge] eq "rise"}]]]]
-                        set energies [edgeEnergies $corner $name $output $edge $after $load]
+                        set after [canonical $name [dict merge $side [dict create $input [expr {[dict get $edge input_edge] eq "rise"}]]]]
+                        set energies [edge_energies $corner $name $output $edge $after $load]
                         dict lappend tables cell_$direction [expr {[dict get $edge delay] * 1e9}]
                         dict lappend tables ${direction}_transition [expr {[dict get $edge slew] * 1e9}]
                         dict for {pin energy} $energies {
                             dict lappend tables [list $pin ${direction}_power] [expr {$energy * 1e12}]
                         }
                         if {$row == 0} {
-                            dict lappend charges $input [dict get $edge inputEdge] [dict get $edge inputCharge]
+                            dict lappend charges $input [dict get $edge input_edge] [dict get $edge input_charge]
                         }
                     }
                 }
@@ -239,24 +236,24 @@ proc char::assemble {corner name} {
             dict for {table values} $tables {
                 dict set shaped $table [reshape $values [llength $loads]]
             }
-            lappend byState $shaped
+            lappend by_state $shaped
         }
         set merged [dict create]
         foreach table {cell_rise rise_transition cell_fall fall_transition} {
-            dict set merged $table [tableGreatest [lmap shaped $byState {dict get $shaped $table}]]
+            dict set merged $table [table_greatest [lmap shaped $by_state {dict get $shaped $table}]]
         }
 
         # Energy tables of each power supply on its own
         set power [dict create]
-        foreach pin [powerPins $name] {
+        foreach pin [power_pins $name] {
             foreach table {rise_power fall_power} {
-                dict set power $pin $table [tableGreatest [lmap shaped $byState {dict get $shaped [list $pin $table]}]]
+                dict set power $pin $table [table_greatest [lmap shaped $by_state {dict get $shaped [list $pin $table]}]]
             }
         }
-        lappend arcResults [dict create input $input output $output sense [dict get $arc sense] \
+        lappend arc_results [dict create input $input output $output sense [dict get $arc sense] \
             tables $merged power $power]
     }
-    dict set result arcs $arcResults
+    dict set result arcs $arc_results
 
     # Input capacitance from the charge of each edge at the least slew, the
     # greatest of those runs. On slower edges a pass device into the input,
@@ -264,7 +261,7 @@ proc char::assemble {corner name} {
     # capacitance and nearly doubled the charge at 2.5 ns.
     set capacitance [dict create]
     dict for {input pairs} $charges {
-        lassign [pinLevels $name $input $corner] low high
+        lassign [pin_levels $name $input $corner] low high
         set rises {}
         set falls {}
         foreach {edge charge} $pairs {
@@ -290,7 +287,7 @@ proc char::reshape {values width} {
 }
 
 # Return the state with the greatest total leakage power
-proc char::worstLeakage {states} {
+proc char::worst_leakage {states} {
     if {[llength $states] == 0} {
         error "no leakage states to pick the worst from"
     }
@@ -313,7 +310,7 @@ proc char::worstLeakage {states} {
 #
 # Each supply's energy is less its own leakage over the window. The load's
 # charge is taken off the supply of the output only, on a rising edge.
-proc char::edgeEnergies {corner name output edge after load} {
+proc char::edge_energies {corner name output edge after load} {
     variable store
     set key [list $corner $name leak $after]
     if {![info exists store($key)]} {
@@ -323,18 +320,18 @@ proc char::edgeEnergies {corner name output edge after load} {
     set duration [dict get $edge duration]
     set charges [dict get $edge charges]
     set energies [dict create]
-    foreach pin [powerPins $name] {
+    foreach pin [power_pins $name] {
         set column "i([source $pin])"
         if {![dict exists $charges $column]} {
             error "$corner $name: no charge of supply $pin in the [dict get $edge direction] edge"
         }
-        set volts [supplyVoltage $name $pin $corner]
+        set volts [supply_voltage $name $pin $corner]
         dict set energies $pin [expr {$volts * [dict get $charges $column] - [dict get $leak $pin] * $duration}]
     }
     if {[dict get $edge direction] eq "rise"} {
         set power [dict get [cell $name] pins $output power]
-        set volts [supplyVoltage $name $power $corner]
-        dict set energies $power [expr {[dict get $energies $power] - $load * $volts * [dict get $edge outputStep]}]
+        set volts [supply_voltage $name $power $corner]
+        dict set energies $power [expr {[dict get $energies $power] - $load * $volts * [dict get $edge output_step]}]
     }
     return $energies
 }
@@ -346,7 +343,7 @@ proc char::main {arguments} {
         netlists [file join $root build extracted] runs [file join $root build char runs] \
         results [file join $root build char results] workers ""]]
     dict with settings {}
-    set known [rowCorners $row]
+    set known [row_corners $row]
     if {$corners eq ""} {
         set corners $known
     }
@@ -356,7 +353,7 @@ proc char::main {arguments} {
         }
     }
     if {$cells eq ""} {
-        set cells [rowCells $row]
+        set cells [row_cells $row]
     }
     if {$workers eq ""} {
         set workers [processors]
@@ -372,15 +369,15 @@ proc char::main {arguments} {
             if {[dict get [cell $name] row] ne $row} {
                 error "cell $name is no $row cell"
             }
-            lappend jobs {*}[cellJobs $runs $corner $name $netlists]
+            lappend jobs {*}[cell_jobs $runs $corner $name $netlists]
         }
     }
-    set jobs [lsort -command [namespace current]::compareJobs $jobs]
+    set jobs [lsort -command [namespace current]::compare_jobs $jobs]
     puts "characterising [llength $cells] $row cells at [join $corners {, }]: [llength $jobs] runs on $workers workers"
     flush stdout
 
     set started [clock milliseconds]
-    set failures [runJobs $jobs $workers]
+    set failures [run_jobs $jobs $workers]
     if {[llength $failures] > 0} {
         puts stderr "[llength $failures] runs failed:"
         foreach failure $failures {
@@ -396,14 +393,14 @@ proc char::main {arguments} {
             dict set data cells $name [assemble $corner $name]
         }
         set path [file join $results ${row}_$corner.tcl]
-        writeResults $path char/characterise.tcl $data
+        write_results $path char/characterise.tcl $data
         puts "wrote $path"
     }
     puts [format "characterisation took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 # Order jobs: arcs with long windows first, so that the pool ends evenly
-proc char::compareJobs {first second} {
+proc char::compare_jobs {first second} {
     set a [expr {[dict exists $first window] ? [dict get $first window] : 0}]
     set b [expr {[dict exists $second window] ? [dict get $second window] : 0}]
     return [expr {$a < $b ? 1 : ($a > $b ? -1 : 0)}]

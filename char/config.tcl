@@ -1,7 +1,10 @@
 # Corner tables of a signoff configuration
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl files.tcl]
+
 namespace eval char {
-    variable cornerKeys {name process vdd temp params lib}
+    namespace import ::files::read_text
+    variable corner_keys {name process vdd temp params lib}
 }
 
 # Track brackets and multi-line strings through a line of a skipped value
@@ -9,7 +12,7 @@ namespace eval char {
 # Only [[corner]] tables are parsed. Lines of other tables are scanned just
 # far enough that a bracket inside a string, or a line of a multi-line array,
 # is never taken for a table header.
-proc char::scanSkipped {line depth open} {
+proc char::scan_skipped {line depth open} {
     set length [string length $line]
     set index 0
     while {$index < $length} {
@@ -68,7 +71,7 @@ proc char::scanSkipped {line depth open} {
 }
 
 # Cut a trailing comment that lies outside double quotes
-proc char::stripComment {text} {
+proc char::strip_comment {text} {
     set quoted 0
     for {set index 0} {$index < [string length $text]} {incr index} {
         set character [string index $text $index]
@@ -82,7 +85,7 @@ proc char::stripComment {text} {
 }
 
 # Split the items of an inline array or table, failing on an empty item
-proc char::configItems {text} {
+proc char::config_items {text} {
     set items {}
     set rest [string trim $text]
     while {$rest ne ""} {
@@ -106,8 +109,8 @@ proc char::configItems {text} {
 }
 
 # Parse one value of a corner key, or fail
-proc char::cornerValue {key text} {
-    variable cornerKeys
+proc char::corner_value {key text} {
+    variable corner_keys
     set number {[+-]?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?}
     switch -- $key {
         name {
@@ -131,11 +134,11 @@ proc char::cornerValue {key text} {
                 error "params must be an inline table"
             }
             set value [dict create]
-            foreach item [configItems $inside] {
+            foreach item [config_items $inside] {
                 if {![regexp "\\A(\[a-z\]\[a-z0-9_\]*)\\s*=\\s*($number)\\Z" $item -> param volts]} {
                     error "params entry '$item' is not a name and a number"
                 }
-                if {$param in $cornerKeys} {
+                if {$param in $corner_keys} {
                     error "params entry $param has the name of a corner key"
                 }
                 if {[dict exists $value $param]} {
@@ -149,7 +152,7 @@ proc char::cornerValue {key text} {
                 error "lib must be an array"
             }
             set paths {}
-            foreach item [configItems [regsub {,\s*\Z} $inside ""]] {
+            foreach item [config_items [regsub {,\s*\Z} $inside ""]] {
                 if {![regexp {\A"([^"\\]*)"\Z} $item -> path]} {
                     error "lib entry $item is not a quoted path"
                 }
@@ -172,9 +175,9 @@ proc char::cornerValue {key text} {
 }
 
 # Close a corner table, checking that it has every key
-proc char::closeCorner {path corner line found} {
-    variable cornerKeys
-    foreach key $cornerKeys {
+proc char::close_corner {path corner line found} {
+    variable corner_keys
+    foreach key $corner_keys {
         if {![dict exists $corner $key]} {
             set which [expr {[dict exists $corner name] ? "corner '[dict get $corner name]'" : "the corner"}]
             error "$path:$line: $which has no $key"
@@ -190,13 +193,8 @@ proc char::closeCorner {path corner line found} {
 }
 
 # Read the [[corner]] tables of a configuration, in file order
-proc char::readCorners {path} {
-    if {![file isfile $path]} {
-        error "missing configuration $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+proc char::read_corners {path} {
+    set text [read_text $path configuration]
 
     set found [dict create]
     set corner ""
@@ -210,7 +208,7 @@ proc char::readCorners {path} {
 
         # Continue a skipped value over several lines
         if {$depth > 0 || $open ne ""} {
-            if {[catch {scanSkipped $line $depth $open} state]} {
+            if {[catch {scan_skipped $line $depth $open} state]} {
                 error "$path:$number: $state"
             }
             lassign $state depth open
@@ -224,7 +222,7 @@ proc char::readCorners {path} {
         # Start a table
         if {[string index $bare 0] eq "\["} {
             if {$inside} {
-                dict set found [dict get $corner name] [closeCorner $path $corner $start $found]
+                dict set found [dict get $corner name] [close_corner $path $corner $start $found]
             }
             set inside 0
             if {[regexp {\A\[\[\s*corner\s*\]\]\s*(#.*)?\Z} $bare]} {
@@ -244,7 +242,7 @@ proc char::readCorners {path} {
             if {![regexp {\A[A-Za-z0-9_."-]+\s*=\s*\S} $bare]} {
                 error "$path:$number: unparsed line: $bare"
             }
-            if {[catch {scanSkipped $bare 0 ""} state]} {
+            if {[catch {scan_skipped $bare 0 ""} state]} {
                 error "$path:$number: $state"
             }
             lassign $state depth open
@@ -255,8 +253,8 @@ proc char::readCorners {path} {
         if {![regexp {\A([A-Za-z0-9_-]+)\s*=\s*(.*)\Z} $bare -> key value]} {
             error "$path:$number: unparsed line in a corner table: $bare"
         }
-        set value [stripComment $value]
-        if {[catch {cornerValue $key $value} parsed]} {
+        set value [strip_comment $value]
+        if {[catch {corner_value $key $value} parsed]} {
             error "$path:$number: $parsed"
         }
         if {[dict exists $corner $key]} {
@@ -268,7 +266,7 @@ proc char::readCorners {path} {
         error "$path:$number: the file ends inside a value"
     }
     if {$inside} {
-        dict set found [dict get $corner name] [closeCorner $path $corner $start $found]
+        dict set found [dict get $corner name] [close_corner $path $corner $start $found]
     }
     if {[dict size $found] == 0} {
         error "$path: no \[\[corner\]\] table"

@@ -24,7 +24,7 @@ namespace eval char {
             }
         }
     }
-    variable configurationFolder [file join [file dirname [file dirname [file normalize [info script]]]] signoff]
+    variable configuration_folder [file join [file dirname [file dirname [file normalize [info script]]]] signoff]
 
     # Corners read so far, by row
     variable corners [dict create]
@@ -34,26 +34,26 @@ namespace eval char {
     variable loads {0.001 0.0042 0.0173 0.0721 0.3}
 
     # Liberty thresholds in percent of swing
-    variable thresholds {delay 50 slewLower 20 slewUpper 80}
+    variable thresholds {delay 50 slew_lower 20 slew_upper 80}
 }
 
 # Return the corners of a row kind, read once from its configuration
-proc char::rowConfiguration {row} {
+proc char::row_configuration {row} {
     variable rows
     variable corners
-    variable configurationFolder
+    variable configuration_folder
     if {![dict exists $rows $row]} {
         error "unknown row kind '$row'"
     }
     if {![dict exists $corners $row]} {
-        dict set corners $row [readCorners [file join $configurationFolder plest_$row.toml]]
+        dict set corners $row [read_corners [file join $configuration_folder plest_$row.toml]]
     }
     return [dict get $corners $row]
 }
 
 # List the corner names of a row kind in configuration order
-proc char::rowCorners {row} {
-    return [dict keys [rowConfiguration $row]]
+proc char::row_corners {row} {
+    return [dict keys [row_configuration $row]]
 }
 
 # Return a parameter's value at a corner of a row; a number stands for itself
@@ -61,7 +61,7 @@ proc char::param {row corner name} {
     if {[string is double -strict $name]} {
         return $name
     }
-    set configuration [rowConfiguration $row]
+    set configuration [row_configuration $row]
     if {![dict exists $configuration $corner]} {
         error "unknown corner '$corner' of the $row row"
     }
@@ -76,8 +76,8 @@ proc char::param {row corner name} {
 }
 
 # Name a library after the lib entry of its corner
-proc char::libraryName {row corner} {
-    set configuration [rowConfiguration $row]
+proc char::library_name {row corner} {
+    set configuration [row_configuration $row]
     if {![dict exists $configuration $corner]} {
         error "unknown corner '$corner' of the $row row"
     }
@@ -85,12 +85,12 @@ proc char::libraryName {row corner} {
 }
 
 # Find the row kind and corner of a library name
-proc char::libraryCorner {library} {
+proc char::library_corner {library} {
     variable rows
     set matches {}
     foreach row [dict keys $rows] {
-        foreach corner [rowCorners $row] {
-            if {[libraryName $row $corner] eq $library} {
+        foreach corner [row_corners $row] {
+            if {[library_name $row $corner] eq $library} {
                 lappend matches [list $row $corner]
             }
         }
@@ -102,21 +102,21 @@ proc char::libraryCorner {library} {
 }
 
 # Print the corners or Liberty file names of a row kind for make
-proc char::cornersMain {arguments} {
+proc char::corners_main {arguments} {
     if {[llength $arguments] != 2 || [lindex $arguments 0] ni {-corners -libs}} {
         error "usage: corners.tcl -corners ROW | -libs ROW"
     }
     lassign $arguments what row
-    set corners [rowCorners $row]
+    set corners [row_corners $row]
     if {$what eq "-corners"} {
         puts [join $corners]
     } else {
-        puts [join [lmap corner $corners {format %s.lib [libraryName $row $corner]}]]
+        puts [join [lmap corner $corners {format %s.lib [library_name $row $corner]}]]
     }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {char::cornersMain $::argv} message]} {
+    if {[catch {char::corners_main $::argv} message]} {
         puts stderr "error: $message"
         exit 1
     }

@@ -3,14 +3,14 @@
 namespace eval char {
     # Input edge start and the first window before any rerun
     variable lead 50e-12
-    variable windowBase 1e-9
-    variable windowPerSlew 3.0
-    variable windowPerFarad 4e4
+    variable window_base 1e-9
+    variable window_per_slew 3.0
+    variable window_per_farad 4e4
 
     # Window grid and first time step
-    variable stepsPerRamp 25
-    variable shortestStep 0.2e-12
-    variable longestStep 2e-12
+    variable steps_per_ramp 25
+    variable shortest_step 0.2e-12
+    variable longest_step 2e-12
 
     # Leave the time step to ngspice's truncation error control. At the
     # default trtol of 7 the control never acts on these fF-sized nets and
@@ -18,14 +18,14 @@ namespace eval char {
     # edges and steps of up to 1 ns between them. reltol stays at 1e-4,
     # because with the default 1e-3 the ladder's delays moved by up to 2 ps
     # and the runs took no less time.
-    variable maximumStep 1e-9
+    variable maximum_step 1e-9
     variable truncation 1e-2
     variable relative 1e-4
 }
 
 # Read the port order of a cell from its netlist
-proc char::netlistPorts {path name} {
-    set text [readText $path netlist]
+proc char::netlist_ports {path name} {
+    set text [read_text $path netlist]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> found rest] && $found eq $name} {
@@ -43,8 +43,8 @@ proc char::netlistPorts {path name} {
 }
 
 # Report whether a netlist holds any device other than wiring capacitance
-proc char::hasDevices {path} {
-    set text [readText $path netlist]
+proc char::has_devices {path} {
+    set text [read_text $path netlist]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*[xmdqr]\S*\s} $line]} {
             return 1
@@ -59,7 +59,7 @@ proc char::source {pin} {
 }
 
 # Check that the netlist ports and the table pins agree
-proc char::checkPorts {name ports} {
+proc char::check_ports {name ports} {
     set known [concat [dict keys [dict get [cell $name] pins]] [dict keys [supplies $name]]]
     foreach port $ports {
         if {$port ni $known} {
@@ -74,7 +74,7 @@ proc char::checkPorts {name ports} {
 }
 
 # Write the lines that every deck shares
-proc char::deckHead {title name corner netlist} {
+proc char::deck_head {title name corner netlist} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
@@ -104,8 +104,8 @@ proc char::deckHead {title name corner netlist} {
 
 # Write the device instance
 proc char::instance {name netlist} {
-    set ports [netlistPorts $netlist $name]
-    checkPorts $name $ports
+    set ports [netlist_ports $netlist $name]
+    check_ports $name $ports
     return "xdut [join $ports] $name"
 }
 
@@ -117,12 +117,12 @@ proc char::control {analysis columns} {
 }
 
 # Build an arc deck: one input rise and one input fall at one grid point
-proc char::arcDeck {name arc side slew load corner netlist window} {
+proc char::arc_deck {name arc side slew load corner netlist window} {
     variable lead
-    variable stepsPerRamp
-    variable shortestStep
-    variable longestStep
-    variable maximumStep
+    variable steps_per_ramp
+    variable shortest_step
+    variable longest_step
+    variable maximum_step
     variable truncation
     variable relative
     variable thresholds
@@ -130,13 +130,13 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     set input [dict get $arc input]
     set output [dict get $arc output]
     set sense [dict get $arc sense]
-    lassign [pinLevels $name $input $corner] inputLow inputHigh
-    lassign [pinLevels $name $output $corner] outputLow outputHigh
+    lassign [pin_levels $name $input $corner] input_low input_high
+    lassign [pin_levels $name $output $corner] output_low output_high
 
     # Place the straight ramps, whose 20 to 80 percent time is the slew
-    set share [expr {0.01 * ([dict get $thresholds slewUpper] - [dict get $thresholds slewLower])}]
+    set share [expr {0.01 * ([dict get $thresholds slew_upper] - [dict get $thresholds slew_lower])}]
     set ramp [expr {$slew / $share}]
-    set step [expr {min(max($ramp / $stepsPerRamp, $shortestStep), $longestStep)}]
+    set step [expr {min(max($ramp / $steps_per_ramp, $shortest_step), $longest_step)}]
 
     # Round the window up to whole grid steps. With a window of a whole and
     # a half steps of a fixed step, ngspice 45 ended some runs at the stop
@@ -147,19 +147,19 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
     set stop [expr {$fall + $ramp + $window}]
 
     set title "$name [dict get $arc input] to $output, slew [format %.4g $slew] s, load [format %.4g $load] F, $corner"
-    set lines [deckHead $title $name $corner $netlist]
+    set lines [deck_head $title $name $corner $netlist]
 
     # Inputs
     lappend lines [format "%s %s 0 pwl(0 %g %.6g %g %.6g %g %.6g %g %.6g %g)" \
-        [source $input] $input $inputLow $rise $inputLow [expr {$rise + $ramp}] $inputHigh \
-        $fall $inputHigh [expr {$fall + $ramp}] $inputLow]
+        [source $input] $input $input_low $rise $input_low [expr {$rise + $ramp}] $input_high \
+        $fall $input_high [expr {$fall + $ramp}] $input_low]
     dict for {pin value} $side {
-        lassign [pinLevels $name $pin $corner] low high
+        lassign [pin_levels $name $pin $corner] low high
         lappend lines "[source $pin] $pin 0 dc [expr {$value ? $high : $low}]"
     }
 
     # Loads: the measured output gets the grid load, others the least
-    foreach pin [pinsOf $name output] {
+    foreach pin [pins_of $name output] {
         set farads [expr {$pin eq $output ? $load : [lindex $loads 0] * 1e-12}]
         lappend lines [format "c_%s %s 0 %.6g" [string tolower $pin] $pin $farads]
     }
@@ -176,35 +176,35 @@ proc char::arcDeck {name arc side slew load corner netlist window} {
         }
     }
     set columns [concat [list "v($input)" "v($output)"] $currents [list "i([source $input])"]]
-    lappend lines {*}[control [format "tran %.6g %.6g 0 %.6g" $step $stop $maximumStep] $columns]
+    lappend lines {*}[control [format "tran %.6g %.6g 0 %.6g" $step $stop $maximum_step] $columns]
 
     # Describe both edges for the measurement
     set row [dict get [cell $name] row]
-    set supplyVolts [dict create]
+    set supply_volts [dict create]
     dict for {pin entry} [supplies $name] {
         if {[string match *power [dict get $entry type]]} {
-            dict set supplyVolts "i([source $pin])" [param $row $corner [dict get $entry param]]
+            dict set supply_volts "i([source $pin])" [param $row $corner [dict get $entry param]]
         }
     }
     set inverting [expr {$sense eq "negative_unate"}]
     set edges {}
-    foreach inputEdge {rise fall} from [list $rise $fall] to [list $fall $stop] {
-        set direction [expr {($inputEdge eq "rise") != $inverting ? "rise" : "fall"}]
-        lappend edges [dict create from $from to $to inputEdge $inputEdge \
-            inputColumn "v($input)" inputLow $inputLow inputHigh $inputHigh \
-            inputSource "i([source $input])" \
-            outputColumn "v($output)" outputLow $outputLow outputHigh $outputHigh \
-            direction $direction supplies $supplyVolts]
+    foreach input_edge {rise fall} from [list $rise $fall] to [list $fall $stop] {
+        set direction [expr {($input_edge eq "rise") != $inverting ? "rise" : "fall"}]
+        lappend edges [dict create from $from to $to input_edge $input_edge \
+            input_column "v($input)" input_low $input_low input_high $input_high \
+            input_source "i([source $input])" \
+            output_column "v($output)" output_low $output_low output_high $output_high \
+            direction $direction supplies $supply_volts]
     }
     return [dict create deck [join $lines \n]\n columns $columns stop $stop edges $edges]
 }
 
 # Build a leakage deck: inputs held in one state
-proc char::leakDeck {name state corner netlist} {
+proc char::leak_deck {name state corner netlist} {
     set title "$name leakage [expr {[dict size $state] ? [when $state] : {}}], $corner"
-    set lines [deckHead $title $name $corner $netlist]
+    set lines [deck_head $title $name $corner $netlist]
     dict for {pin value} $state {
-        lassign [pinLevels $name $pin $corner] low high
+        lassign [pin_levels $name $pin $corner] low high
         lappend lines "[source $pin] $pin 0 dc [expr {$value ? $high : $low}]"
     }
     lappend lines [instance $name $netlist] ""
@@ -212,7 +212,7 @@ proc char::leakDeck {name state corner netlist} {
     dict for {pin entry} [supplies $name] {
         lappend columns "i([source $pin])"
     }
-    foreach pin [pinsOf $name output] {
+    foreach pin [pins_of $name output] {
         lappend columns "v($pin)"
     }
     lappend lines {*}[control "tran 1e-12 1e-11" $columns]
@@ -220,8 +220,8 @@ proc char::leakDeck {name state corner netlist} {
 }
 
 # Measure a leakage run: the supply currents and the output levels
-proc char::measureLeak {wave name state corner} {
-    variable startShare
+proc char::measure_leak {wave name state corner} {
+    variable start_share
     set row [dict get [cell $name] row]
     set result [dict create status ok]
     dict for {pin entry} [supplies $name] {
@@ -230,13 +230,13 @@ proc char::measureLeak {wave name state corner} {
         dict set result power $pin [expr {-$current * $volts}]
         dict set result current $pin [expr {-$current}]
     }
-    foreach pin [pinsOf $name output] {
+    foreach pin [pins_of $name output] {
         set function [dict get [cell $name] pins $pin function]
         set expected [evaluate $function $state]
-        lassign [pinLevels $name $pin $corner] low high
+        lassign [pin_levels $name $pin $corner] low high
         set target [expr {$expected ? $high : $low}]
         set level [lindex [dict get $wave [string tolower "v($pin)"]] end]
-        if {abs($level - $target) > $startShare * ($high - $low)} {
+        if {abs($level - $target) > $start_share * ($high - $low)} {
             return [dict create status broken reason "output $pin sits at [format %.3f $level] V in state '[when $state]', not at [format %.3f $target] V"]
         }
     }

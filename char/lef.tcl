@@ -3,8 +3,8 @@
 namespace eval char {}
 
 # Read the size of every macro in a LEF file, in um
-proc char::lefSizes {path} {
-    set text [readText $path LEF]
+proc char::lef_sizes {path} {
+    set text [read_text $path LEF]
     set sizes [dict create]
     set macro ""
     set number 0
@@ -36,7 +36,7 @@ proc char::lefSizes {path} {
 }
 
 # Return the area of one cell in um2
-proc char::cellArea {sizes name path} {
+proc char::cell_area {sizes name path} {
     if {![dict exists $sizes $name]} {
         error "LEF $path has no SIZE for $name"
     }

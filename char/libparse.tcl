@@ -3,7 +3,7 @@
 namespace eval char {}
 
 # Split Liberty text into tokens, each a pair of kind and text
-proc char::libTokens {text path} {
+proc char::lib_tokens {text path} {
     set tokens {}
     set position 0
     set length [string length $text]
@@ -20,14 +20,14 @@ proc char::libTokens {text path} {
         if {[string range $text $position [expr {$position + 1}]] eq "/*"} {
             set close [string first "*/" $text [expr {$position + 2}]]
             if {$close < 0} {
-                error "garbled Liberty $path: unclosed comment at [lineOf $text $position]"
+                error "garbled Liberty $path: unclosed comment at [line_of $text $position]"
             }
             set position [expr {$close + 2}]
             continue
         }
         if {$character eq "\""} {
             if {![regexp -start $position {\A"((?:[^"\\]|\\.)*)"} $text whole content]} {
-                error "garbled Liberty $path: unclosed string at [lineOf $text $position]"
+                error "garbled Liberty $path: unclosed string at [line_of $text $position]"
             }
             lappend tokens [list string $content $position]
             incr position [string length $whole]
@@ -39,7 +39,7 @@ proc char::libTokens {text path} {
             continue
         }
         if {![regexp -start $position {\A[^\s(){}:;,"\\]+} $text word]} {
-            error "garbled Liberty $path: unexpected '$character' at [lineOf $text $position]"
+            error "garbled Liberty $path: unexpected '$character' at [line_of $text $position]"
         }
         lappend tokens [list word $word $position]
         incr position [string length $word]
@@ -48,7 +48,7 @@ proc char::libTokens {text path} {
 }
 
 # Name the line of a character position
-proc char::lineOf {text position} {
+proc char::line_of {text position} {
     return "line [expr {[regexp -all {\n} [string range $text 0 $position]] + 1}]"
 }
 
@@ -56,13 +56,13 @@ proc char::lineOf {text position} {
 #
 # A node is a dict: kind (group, simple or complex), name, and args, value
 # or body as the kind needs.
-proc char::libRead {path} {
-    set text [readText $path Liberty]
-    set tokens [libTokens $text $path]
+proc char::lib_read {path} {
+    set text [read_text $path Liberty]
+    set tokens [lib_tokens $text $path]
     set index 0
-    set nodes [libStatements $tokens index $text $path]
+    set nodes [lib_statements $tokens index $text $path]
     if {$index < [llength $tokens]} {
-        error "garbled Liberty $path: unexpected '[lindex $tokens $index 1]' at [lineOf $text [lindex $tokens $index 2]]"
+        error "garbled Liberty $path: unexpected '[lindex $tokens $index 1]' at [line_of $text [lindex $tokens $index 2]]"
     }
     if {[llength $nodes] != 1 || [dict get [lindex $nodes 0] name] ne "library"} {
         error "garbled Liberty $path: no single library group"
@@ -71,21 +71,21 @@ proc char::libRead {path} {
 }
 
 # Parse statements until a closing brace or the end
-proc char::libStatements {tokens indexName text path} {
-    upvar 1 $indexName index
+proc char::lib_statements {tokens index_name text path} {
+    upvar 1 $index_name index
     set nodes {}
     while {$index < [llength $tokens] && [lindex $tokens $index 0] ne "\}"} {
-        lappend nodes [libStatement $tokens index $text $path]
+        lappend nodes [lib_statement $tokens index $text $path]
     }
     return $nodes
 }
 
 # Parse one statement
-proc char::libStatement {tokens indexName text path} {
-    upvar 1 $indexName index
+proc char::lib_statement {tokens index_name text path} {
+    upvar 1 $index_name index
     lassign [lindex $tokens $index] kind name position
     if {$kind ne "word"} {
-        error "garbled Liberty $path: expected a name, found '$name' at [lineOf $text $position]"
+        error "garbled Liberty $path: expected a name, found '$name' at [line_of $text $position]"
     }
     incr index
     set next [lindex $tokens $index 0]
@@ -93,14 +93,14 @@ proc char::libStatement {tokens indexName text path} {
         incr index
         lassign [lindex $tokens $index] kind value position
         if {$kind ni {word string}} {
-            error "garbled Liberty $path: attribute $name has no value at [lineOf $text $position]"
+            error "garbled Liberty $path: attribute $name has no value at [line_of $text $position]"
         }
         incr index
-        libExpect $tokens index ";" $text $path
+        lib_expect $tokens index ";" $text $path
         return [dict create kind simple name $name value $value]
     }
     if {$next ne "("} {
-        error "garbled Liberty $path: expected ':' or '(' after $name at [lineOf $text $position]"
+        error "garbled Liberty $path: expected ':' or '(' after $name at [line_of $text $position]"
     }
     incr index
     set arguments {}
@@ -111,7 +111,7 @@ proc char::libStatement {tokens indexName text path} {
             continue
         }
         if {$kind ni {word string}} {
-            error "garbled Liberty $path: bad argument of $name at [lineOf $text $position]"
+            error "garbled Liberty $path: bad argument of $name at [line_of $text $position]"
         }
         lappend arguments $value
         incr index
@@ -119,29 +119,29 @@ proc char::libStatement {tokens indexName text path} {
     incr index
     if {[lindex $tokens $index 0] eq "\{"} {
         incr index
-        set body [libStatements $tokens index $text $path]
-        libExpect $tokens index "\}" $text $path
+        set body [lib_statements $tokens index $text $path]
+        lib_expect $tokens index "\}" $text $path
         return [dict create kind group name $name args $arguments body $body]
     }
-    libExpect $tokens index ";" $text $path
+    lib_expect $tokens index ";" $text $path
     return [dict create kind complex name $name args $arguments]
 }
 
 # Consume one expected token
-proc char::libExpect {tokens indexName expected text path} {
-    upvar 1 $indexName index
+proc char::lib_expect {tokens index_name expected text path} {
+    upvar 1 $index_name index
     if {$index >= [llength $tokens]} {
         error "garbled Liberty $path: expected '$expected' at the end of the file"
     }
     lassign [lindex $tokens $index] kind value position
     if {$kind ne $expected} {
-        error "garbled Liberty $path: expected '$expected', found '$value' at [lineOf $text $position]"
+        error "garbled Liberty $path: expected '$expected', found '$value' at [line_of $text $position]"
     }
     incr index
 }
 
 # List the child groups of a node with one name
-proc char::libGroups {node name} {
+proc char::lib_groups {node name} {
     set result {}
     foreach child [dict get $node body] {
         if {[dict get $child kind] eq "group" && [dict get $child name] eq $name} {
@@ -152,7 +152,7 @@ proc char::libGroups {node name} {
 }
 
 # Return the value of a simple attribute, or a default when it is absent
-proc char::libValue {node name {default ""}} {
+proc char::lib_value {node name {default ""}} {
     foreach child [dict get $node body] {
         if {[dict get $child kind] eq "simple" && [dict get $child name] eq $name} {
             return [dict get $child value]
@@ -162,7 +162,7 @@ proc char::libValue {node name {default ""}} {
 }
 
 # List the arguments of every complex attribute with one name
-proc char::libComplex {node name} {
+proc char::lib_complex {node name} {
     set result {}
     foreach child [dict get $node body] {
         if {[dict get $child kind] eq "complex" && [dict get $child name] eq $name} {
@@ -173,15 +173,15 @@ proc char::libComplex {node name} {
 }
 
 # Return a group's first argument
-proc char::libName {node} {
+proc char::lib_name {node} {
     return [lindex [dict get $node args] 0]
 }
 
 # Read a table group: index lists and rows of values
-proc char::libTable {node} {
+proc char::lib_table {node} {
     set table [dict create]
     foreach key {index_1 index_2 values} {
-        set found [libComplex $node $key]
+        set found [lib_complex $node $key]
         if {[llength $found] != 1} {
             error "table [dict get $node name] has [llength $found] $key entries"
         }
@@ -201,15 +201,15 @@ proc char::libTable {node} {
 }
 
 # Interpolate a table at one slew and load, inside its index range
-proc char::libInterpolate {table slew load} {
+proc char::lib_interpolate {table slew load} {
     set slews [dict get $table index_1]
     set loads [dict get $table index_2]
     set values [dict get $table values]
     if {[llength $values] != [llength $slews]} {
         error "table has [llength $values] rows for [llength $slews] slews"
     }
-    lassign [bracket $slews $slew slew] row rowShare
-    lassign [bracket $loads $load load] column columnShare
+    lassign [bracket $slews $slew slew] row row_share
+    lassign [bracket $loads $load load] column column_share
     set corner00 [lindex $values $row $column]
     set corner01 [lindex $values $row [expr {$column + 1}]]
     set corner10 [lindex $values [expr {$row + 1}] $column]
@@ -219,9 +219,9 @@ proc char::libInterpolate {table slew load} {
             error "table row is short of [llength $loads] values"
         }
     }
-    set low [expr {$corner00 + ($corner01 - $corner00) * $columnShare}]
-    set high [expr {$corner10 + ($corner11 - $corner10) * $columnShare}]
-    return [expr {$low + ($high - $low) * $rowShare}]
+    set low [expr {$corner00 + ($corner01 - $corner00) * $column_share}]
+    set high [expr {$corner10 + ($corner11 - $corner10) * $column_share}]
+    return [expr {$low + ($high - $low) * $row_share}]
 }
 
 # Find the index interval that holds a value, and the share into it

@@ -12,7 +12,7 @@ proc char::cell {name} {
 }
 
 # List the cells of one row kind, in table order
-proc char::rowCells {row} {
+proc char::row_cells {row} {
     variable cells
     set names {}
     dict for {name entry} $cells {
@@ -24,7 +24,7 @@ proc char::rowCells {row} {
 }
 
 # List the pins of a cell with one direction
-proc char::pinsOf {name direction} {
+proc char::pins_of {name direction} {
     set result {}
     dict for {pin entry} [dict get [cell $name] pins] {
         if {[dict get $entry direction] eq $direction} {
@@ -57,7 +57,7 @@ proc char::supplies {name} {
 }
 
 # Return the voltage of a supply pin of a cell at a corner
-proc char::supplyVoltage {name pin corner} {
+proc char::supply_voltage {name pin corner} {
     set row [dict get [cell $name] row]
     set all [supplies $name]
     if {![dict exists $all $pin]} {
@@ -67,7 +67,7 @@ proc char::supplyVoltage {name pin corner} {
 }
 
 # List the power supply pins of a cell, in row order
-proc char::powerPins {name} {
+proc char::power_pins {name} {
     set result {}
     dict for {pin entry} [supplies $name] {
         if {[string match *power [dict get $entry type]]} {
@@ -78,7 +78,7 @@ proc char::powerPins {name} {
 }
 
 # Return the voltage_map name of a level input's high level
-proc char::levelVoltage {name pin} {
+proc char::level_voltage {name pin} {
     set entry [dict get [cell $name] pins $pin]
     if {![dict exists $entry level]} {
         error "pin $pin of $name swings within its supply and has no level"
@@ -90,20 +90,20 @@ proc char::levelVoltage {name pin} {
 }
 
 # Return the low and high level of a signal pin at a corner
-proc char::pinLevels {name pin corner} {
+proc char::pin_levels {name pin corner} {
     set row [dict get [cell $name] row]
     set entry [dict get [cell $name] pins $pin]
-    set low [supplyVoltage $name [dict get $entry ground] $corner]
+    set low [supply_voltage $name [dict get $entry ground] $corner]
     if {[dict exists $entry level]} {
         set high [param $row $corner [dict get $entry level]]
     } else {
-        set high [supplyVoltage $name [dict get $entry power] $corner]
+        set high [supply_voltage $name [dict get $entry power] $corner]
     }
     return [list $low $high]
 }
 
 # Translate a Liberty function into a Tcl expression over the inputs
-proc char::functionExpr {function inputs} {
+proc char::function_expr {function inputs} {
     set result ""
     set rest [string trim $function]
     if {$rest eq ""} {
@@ -130,7 +130,7 @@ proc char::functionExpr {function inputs} {
 
 # Evaluate a function for one input vector (a dict of pin to 0 or 1)
 proc char::evaluate {function vector} {
-    set code [functionExpr $function [dict keys $vector]]
+    set code [function_expr $function [dict keys $vector]]
     dict with vector {
         set value [expr $code]
     }
@@ -162,9 +162,9 @@ proc char::when {vector} {
 
 # List the arcs of a cell: input, output, sense and sensitising side states
 proc char::arcs {name} {
-    set inputs [pinsOf $name input]
+    set inputs [pins_of $name input]
     set result {}
-    foreach output [pinsOf $name output] {
+    foreach output [pins_of $name output] {
         set function [dict get [cell $name] pins $output function]
         foreach input $inputs {
             set sides [lsearch -all -inline -not -exact $inputs $input]
@@ -190,6 +190,6 @@ proc char::arcs {name} {
 }
 
 # Report whether a function is a constant
-proc char::isConstant {function} {
+proc char::is_constant {function} {
     return [expr {[string trim $function] in {0 1}}]
 }

@@ -2,15 +2,15 @@
 
 namespace eval char {
     # Share of the swing within which an output counts as settled
-    variable settleShare 0.01
+    variable settle_share 0.01
 
     # Share of the swing within which an output must start at its old level
-    variable startShare 0.1
+    variable start_share 0.1
 }
 
 # Read a waveform written by wrdata with a header, checking its columns
-proc char::readWave {path columns} {
-    set lines [split [string trim [readText $path "ngspice result"]] \n]
+proc char::read_wave {path columns} {
+    set lines [split [string trim [read_text $path "ngspice result"]] \n]
     if {[llength $lines] < 2} {
         error "garbled ngspice result $path: no data rows"
     }
@@ -52,7 +52,7 @@ proc char::readWave {path columns} {
 }
 
 # Check that a run reached its stop time
-proc char::checkStop {wave stop} {
+proc char::check_stop {wave stop} {
     set times [dict get $wave time]
     set end [lindex $times end]
     if {$end < $stop * (1.0 - 1e-6)} {
@@ -61,7 +61,7 @@ proc char::checkStop {wave stop} {
 }
 
 # Interpolate a waveform at one time inside the simulated window
-proc char::valueAt {times values time} {
+proc char::value_at {times values time} {
     set first [lindex $times 0]
     set last [lindex $times end]
     if {$time < $first || $time > $last} {
@@ -99,32 +99,32 @@ proc char::crossing {times values level direction from to} {
         error "unknown direction '$direction'"
     }
     set found ""
-    set previousTime ""
-    set previousValue ""
+    set previous_time ""
+    set previous_value ""
     foreach time $times value $values {
         if {$time < $from} {
-            set previousTime $time
-            set previousValue $value
+            set previous_time $time
+            set previous_value $value
             continue
         }
         if {$time > $to} {
             break
         }
-        if {$previousTime ne ""} {
+        if {$previous_time ne ""} {
             if {$direction eq "rise"} {
-                set hit [expr {$previousValue < $level && $value >= $level}]
+                set hit [expr {$previous_value < $level && $value >= $level}]
             } else {
-                set hit [expr {$previousValue > $level && $value <= $level}]
+                set hit [expr {$previous_value > $level && $value <= $level}]
             }
             if {$hit} {
-                set crossed [expr {$previousTime + ($level - $previousValue) * ($time - $previousTime) / ($value - $previousValue)}]
+                set crossed [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
                 if {$crossed >= $from} {
                     set found $crossed
                 }
             }
         }
-        set previousTime $time
-        set previousValue $value
+        set previous_time $time
+        set previous_value $value
     }
     return $found
 }
@@ -138,25 +138,25 @@ proc char::crossing {times values level direction from to} {
 proc char::integral {times values from to} {
     # Check both ends against the simulated window
     foreach time [list $from $to] {
-        valueAt $times $values $time
+        value_at $times $values $time
     }
     set sum 0.0
-    set previousTime [lindex $times 0]
-    set previousValue [lindex $values 0]
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
     foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$time > $from && $previousTime < $to && $time > $previousTime} {
-            set slope [expr {($value - $previousValue) / ($time - $previousTime)}]
-            set start [expr {max($previousTime, $from)}]
+        if {$time > $from && $previous_time < $to && $time > $previous_time} {
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set start [expr {max($previous_time, $from)}]
             set stop [expr {min($time, $to)}]
-            set startValue [expr {$previousValue + $slope * ($start - $previousTime)}]
-            set stopValue [expr {$previousValue + $slope * ($stop - $previousTime)}]
-            set sum [expr {$sum + 0.5 * ($startValue + $stopValue) * ($stop - $start)}]
+            set start_value [expr {$previous_value + $slope * ($start - $previous_time)}]
+            set stop_value [expr {$previous_value + $slope * ($stop - $previous_time)}]
+            set sum [expr {$sum + 0.5 * ($start_value + $stop_value) * ($stop - $start)}]
         }
         if {$time >= $to} {
             break
         }
-        set previousTime $time
-        set previousValue $value
+        set previous_time $time
+        set previous_value $value
     }
     return $sum
 }
@@ -165,9 +165,9 @@ proc char::integral {times values from to} {
 #
 # The status is short when the output has not settled by the end of the
 # window, which a wider window mends, and broken for anything else.
-proc char::measureEdge {wave edge} {
-    variable settleShare
-    variable startShare
+proc char::measure_edge {wave edge} {
+    variable settle_share
+    variable start_share
     variable thresholds
     dict with edge {}
     set times [dict get $wave time]
@@ -177,44 +177,44 @@ proc char::measureEdge {wave edge} {
     if {$to > $last && $to - $last <= 1e-6 * $to} {
         set to $last
     }
-    set input [dict get $wave [string tolower $inputColumn]]
-    set output [dict get $wave [string tolower $outputColumn]]
+    set input [dict get $wave [string tolower $input_column]]
+    set output [dict get $wave [string tolower $output_column]]
 
     # Check the levels at both ends of the window
-    set swing [expr {$outputHigh - $outputLow}]
-    set begin [valueAt $times $output $from]
-    set end [valueAt $times $output $to]
+    set swing [expr {$output_high - $output_low}]
+    set begin [value_at $times $output $from]
+    set end [value_at $times $output $to]
     if {$direction eq "rise"} {
-        set old $outputLow
-        set new $outputHigh
+        set old $output_low
+        set new $output_high
     } else {
-        set old $outputHigh
-        set new $outputLow
+        set old $output_high
+        set new $output_low
     }
-    if {abs($begin - $old) > $startShare * $swing} {
+    if {abs($begin - $old) > $start_share * $swing} {
         return [dict create status broken reason "output starts at [format %.3f $begin] V, not at [format %.3f $old] V"]
     }
-    if {abs($end - $new) > $settleShare * $swing} {
+    if {abs($end - $new) > $settle_share * $swing} {
         return [dict create status short reason "output at [format %.3f $end] V at the end of the window, not yet [format %.3f $new] V"]
     }
 
     # Find the crossings
-    set inputMiddle [expr {$inputLow + 0.01 * [dict get $thresholds delay] * ($inputHigh - $inputLow)}]
-    set inputTime [crossing $times $input $inputMiddle $inputEdge $from $to]
-    if {$inputTime eq ""} {
-        return [dict create status broken reason "input never crosses [format %.3f $inputMiddle] V"]
+    set input_middle [expr {$input_low + 0.01 * [dict get $thresholds delay] * ($input_high - $input_low)}]
+    set input_time [crossing $times $input $input_middle $input_edge $from $to]
+    if {$input_time eq ""} {
+        return [dict create status broken reason "input never crosses [format %.3f $input_middle] V"]
     }
     set result [dict create status ok]
     foreach {name share} [list middle [dict get $thresholds delay] \
-            lower [dict get $thresholds slewLower] upper [dict get $thresholds slewUpper]] {
-        set level [expr {$outputLow + 0.01 * $share * $swing}]
+            lower [dict get $thresholds slew_lower] upper [dict get $thresholds slew_upper]] {
+        set level [expr {$output_low + 0.01 * $share * $swing}]
         set time [crossing $times $output $level $direction $from $to]
         if {$time eq ""} {
             return [dict create status broken reason "output never crosses [format %.3f $level] V"]
         }
         dict set result $name $time
     }
-    dict set result delay [expr {[dict get $result middle] - $inputTime}]
+    dict set result delay [expr {[dict get $result middle] - $input_time}]
     dict set result slew [expr {abs([dict get $result upper] - [dict get $result lower])}]
 
     # Integrate the supply and input charges
@@ -224,15 +224,15 @@ proc char::measureEdge {wave edge} {
         dict set charges $column [expr {-[integral $times $current $from $to]}]
     }
     dict set result charges $charges
-    set inputCurrent [dict get $wave [string tolower $inputSource]]
-    dict set result inputCharge [expr {-[integral $times $inputCurrent $from $to]}]
-    dict set result outputStep [expr {$end - $begin}]
+    set input_current [dict get $wave [string tolower $input_source]]
+    dict set result input_charge [expr {-[integral $times $input_current $from $to]}]
+    dict set result output_step [expr {$end - $begin}]
     dict set result duration [expr {$to - $from}]
     return $result
 }
 
 # Decide what follows a measured run
-proc char::nextStep {status attempt limit} {
+proc char::next_step {status attempt limit} {
     switch -- $status {
         ok {
             return done
@@ -264,7 +264,7 @@ proc char::greatest {values} {
 }
 
 # Take the greatest entry, point by point, of tables of equal shape
-proc char::tableGreatest {tables} {
+proc char::table_greatest {tables} {
     if {[llength $tables] == 0} {
         error "no tables to merge"
     }

@@ -24,7 +24,7 @@ proc char::processors {} {
 # A job is a dict with a label, a run folder, the deck text and a finish
 # command. The finish command gets the job and the ngspice exit status and
 # returns a follow-up job (a rerun) or an empty string.
-proc char::runJobs {jobs workers} {
+proc char::run_jobs {jobs workers} {
     variable queue
     variable running
     variable finished
@@ -65,9 +65,7 @@ proc char::launch {job} {
     file delete -force $folder
     file mkdir $folder
     file copy $spiceinit [file join $folder .spiceinit]
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [dict get $job deck]
-    close $channel
+    write_text [file join $folder deck.sp] [dict get $job deck]
 
     # Start in the run folder, so that ngspice reads its .spiceinit
     set here [pwd]
@@ -94,9 +92,7 @@ proc char::drain {pipe job} {
     if {![eof $pipe]} {
         return
     }
-    set channel [open [file join [dict get $job folder] console.txt] w]
-    puts -nonewline $channel $console($pipe)
-    close $channel
+    write_text [file join [dict get $job folder] console.txt] $console($pipe)
     unset console($pipe)
     fconfigure $pipe -blocking 1
     set status 0

@@ -1,7 +1,9 @@
 # Project test runner
 
-set testDir [file dirname [file normalize [info script]]]
+set test_dir [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
+source [file join $test_dir .. tcl files.tcl]
+namespace import ::files::*
 
 # Take the files to run: every *.test, or those matching -file patterns
 set patterns {}
@@ -13,7 +15,7 @@ foreach {option value} $argv {
     lappend patterns $value
 }
 set files {}
-foreach file [lsort [glob -directory $testDir *.test]] {
+foreach file [lsort [glob -directory $test_dir *.test]] {
     if {$patterns eq ""} {
         lappend files $file
         continue
@@ -34,10 +36,9 @@ foreach pattern $patterns {
 
 # Read the listed misses
 set misses [dict create]
-set missFile [file join $testDir misses]
-if {[file exists $missFile]} {
-    set channel [open $missFile]
-    foreach line [split [read $channel] \n] {
+set miss_file [file join $test_dir misses]
+if {[file exists $miss_file]} {
+    foreach line [split [read_text $miss_file] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
@@ -46,7 +47,6 @@ if {[file exists $missFile]} {
         }
         dict set misses $name $reason
     }
-    close $channel
 }
 
 set passed 0
@@ -97,23 +97,23 @@ foreach file $files {
         lappend broken $name
         continue
     }
-    lassign $summary -> total filePassed skipped fileFailed
+    lassign $summary -> total file_passed skipped file_failed
     if {$skipped > 0} {
         puts $output
         puts "$name: $skipped skipped, which is not allowed"
         lappend broken $name
     }
-    incr passed $filePassed
-    set failedNames {}
+    incr passed $file_passed
+    set failed_names {}
     foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
-        lappend failedNames $test
+        lappend failed_names $test
     }
-    if {[llength $failedNames] != $fileFailed} {
+    if {[llength $failed_names] != $file_failed} {
         puts $output
-        puts "$name: $fileFailed failed but [llength $failedNames] failure reports"
+        puts "$name: $file_failed failed but [llength $failed_names] failure reports"
         lappend broken $name
     }
-    foreach test $failedNames {
+    foreach test $failed_names {
         if {[dict exists $misses $test]} {
             incr listed
             dict set seen $test 1
@@ -130,9 +130,7 @@ foreach file $files {
 # misses whose test is named in one of its files.
 set texts {}
 foreach file $files {
-    set channel [open $file]
-    append texts [read $channel]
-    close $channel
+    append texts [read_text $file]
 }
 set unjudged 0
 dict for {test reason} $misses {
@@ -150,10 +148,7 @@ dict for {test reason} $misses {
 # Keep the summary of whole runs only, which CI reads
 if {$patterns eq ""} {
     puts "tests: $passed passed, $failed failed, $listed listed misses"
-    file mkdir [file join $testDir .. build]
-    set channel [open [file join $testDir .. build tests.summary] w]
-    puts $channel "$passed $failed $listed"
-    close $channel
+    write_text [file join $test_dir .. build tests.summary] "$passed $failed $listed\n"
 } else {
     puts "tests: $passed passed, $failed failed, $listed listed misses\
         in [llength $files] of the test files; $unjudged listed misses are in files not run"

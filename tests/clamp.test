@@ -11,19 +11,8 @@ set work [file join $root build tests clamp]
 source [file join $root bench results.tcl]
 source $bench
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl files.tcl]
+namespace import ::files::*
 
 # Set the environment for a script and restore it afterwards. A value of
 # "" leaves the variable unset.

@@ -13,11 +13,9 @@ namespace eval lengths {
     variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
 }
 
-proc lengths::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+source [file join $root tcl files.tcl]
+namespace eval lengths {
+    namespace import ::files::read_text
 }
 
 # Read the table of cells and their high nets.
@@ -127,8 +125,8 @@ proc lengths::violations {path table} {
 }
 
 # check the cells
-set cellTable [lengths::table [file join $cases high_nets.txt]]
-set caseTable [lengths::table [file join $cases lengths_nets.txt]]
+set cell_table [lengths::table [file join $cases high_nets.txt]]
+set case_table [lengths::table [file join $cases lengths_nets.txt]]
 set schematics [lsort [glob -nocomplain -directory [file join $root cells] */*.cdl]]
 puts "lengths: [llength $schematics] schematics under cells/"
 
@@ -137,7 +135,7 @@ test lengths-cells-found {the down-shifter schematic is among those checked} -bo
 } -result 1
 
 test lengths-table {the net table lists the down-shifter's input} -body {
-    dict get $cellTable plest_lsdn12_1
+    dict get $cell_table plest_lsdn12_1
 } -result A
 
 set index 0
@@ -146,7 +144,7 @@ foreach schematic $schematics {
     set name [file rootname [file tail $schematic]]
     test lengths-cell-$index "$name keeps the thick-oxide lengths" -body {
         puts "lengths: $name"
-        lengths::violations $schematic $cellTable
+        lengths::violations $schematic $cell_table
     } -result {}
 }
 
@@ -160,40 +158,40 @@ test lengths-downshifter-checked {the down-shifter's input devices are seen} -bo
 
 # check the cases
 test lengths-short-nmos {an nMOS of 0.59 um on the input fails} -body {
-    lengths::violations [file join $cases lengths_short_nmos.cdl] $caseTable
+    lengths::violations [file join $cases lengths_short_nmos.cdl] $case_table
 } -result {{lengths_short_nmos MN0 sg13_hv_nmos on A has l 0.590 um, below 0.60 um}}
 
 test lengths-short-pmos {a pMOS of 0.49 um on the input fails} -body {
-    lengths::violations [file join $cases lengths_short_pmos.cdl] $caseTable
+    lengths::violations [file join $cases lengths_short_pmos.cdl] $case_table
 } -result {{lengths_short_pmos MP0 sg13_hv_pmos on A has l 0.490 um, below 0.50 um}}
 
 test lengths-at-limit {devices exactly at the lengths pass} -body {
-    lengths::violations [file join $cases lengths_at_limit.cdl] $caseTable
+    lengths::violations [file join $cases lengths_at_limit.cdl] $case_table
 } -result {}
 
 test lengths-core-gate {devices on core nets alone may be short} -body {
-    lengths::violations [file join $cases lengths_core_gate.cdl] $caseTable
+    lengths::violations [file join $cases lengths_core_gate.cdl] $case_table
 } -result {}
 
 test lengths-bulk-only {a well on a high net counts} -body {
-    lengths::violations [file join $cases lengths_bulk_only.cdl] $caseTable
+    lengths::violations [file join $cases lengths_bulk_only.cdl] $case_table
 } -result {{lengths_bulk_only MP0 sg13_hv_pmos on HIGH has l 0.400 um, below 0.50 um}}
 
 test lengths-units {lengths in any notation, and subcircuit calls, are read} -body {
-    lengths::violations [file join $cases lengths_units.cdl] $caseTable
+    lengths::violations [file join $cases lengths_units.cdl] $case_table
 } -result {{lengths_units XMN2 sg13_hv_nmos on A has l 0.590 um, below 0.60 um}}
 
 test lengths-garbled {a device line with a broken length fails} -body {
-    lengths::violations [file join $cases lengths_garbled.cdl] $caseTable
+    lengths::violations [file join $cases lengths_garbled.cdl] $case_table
 } -returnCodes error -match glob -result {*length '' is not a number*}
 
 test lengths-unlisted {an hv cell missing from the net table fails} -body {
-    lengths::violations [file join $cases lengths_unlisted.cdl] $caseTable
+    lengths::violations [file join $cases lengths_unlisted.cdl] $case_table
 } -returnCodes error -match glob -result {*no entry in the net table*}
 
 test lengths-missing {a missing schematic fails} -body {
-    lengths::violations [file join $cases no_such_cell.cdl] $caseTable
-} -returnCodes error -match glob -result {*no such file*}
+    lengths::violations [file join $cases no_such_cell.cdl] $case_table
+} -returnCodes error -match glob -result {cannot read */no_such_cell.cdl}
 
 test lengths-bad-number {a length that is no number fails} -body {
     lengths::meters 0.6um

@@ -14,19 +14,8 @@ set agreement_v 1e-3
 set agreement_ps 0.5
 set least_ratio 3.0
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl files.tcl]
+namespace import ::files::*
 
 # Write a corner's header in FOLDER at TEMP and return the bench environment.
 proc corner_environment {folder corner temp netlist changes} {

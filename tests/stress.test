@@ -11,19 +11,8 @@ set work [file join $root build tests stress]
 source [file join $root bench results.tcl]
 source $bench
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl files.tcl]
+namespace import ::files::*
 
 # Run the bench at the typical corner in its own folder and return {status stdout stderr}.
 proc run_bench {name netlist {arguments {}} {changes {}} {path ""}} {
@@ -533,16 +522,16 @@ test stress-run-silent {no ngspice output fails the run} -body {
 } -result {1 {} {stress: device XFULL of plest_lsdn12_1 has no gs result in case 50ps_10fF}}
 
 # simulate two devices in both orders
-set pairRuns {}
+set pair_runs {}
 foreach {name path} [list two $two swapped [file join $cases stress_two_devices_swapped.spice]] {
     puts "stress: simulating [file tail $path]"
-    dict set pairRuns $name [run_bench $name $path]
+    dict set pair_runs $name [run_bench $name $path]
 }
 
 test stress-two-devices {the larger gate-source and gate-drain voltages are picked in both orders} -body {
     set result {}
     foreach name {two swapped} {
-        lassign [dict get $pairRuns $name] status output message
+        lassign [dict get $pair_runs $name] status output message
         set figures [printed $output]
         lappend result $status [dict get $figures lv_gs_v] [dict get $figures lv_gd_v] $message
     }

@@ -10,19 +10,8 @@ set bench [file join $root bench threshold.tcl]
 set work [file join $root build tests threshold]
 source $bench
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl files.tcl]
+namespace import ::files::*
 
 # Run the bench in its own folder and return {status stdout stderr}.
 proc run_bench {name settings {path ""}} {

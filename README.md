@@ -70,6 +70,7 @@ A library is signed off only when the last line of `signoff run` on its configur
 | cells/NAME/ | the layout generator (NAME.tcl), the schematic (NAME.cdl) and the Verilog model (NAME.v) |
 | char/ | the characteriser and the Liberty and Verilog writers |
 | bench/ | the project's own benches |
+| tcl/ | the file reader and writer that char/, bench/ and tests/ share |
 | lef/, lib/, verilog/ | the committed views |
 | signoff/ | the sign-off configurations and the pending list |
 | tests/ | tcltest files, their inputs (tests/cases/) and fault patches (tests/faults/) |
