@@ -1,6 +1,8 @@
-# High-row strips and channel rows
+# High-row device window, channel rows and lanes
 
 namespace eval ::plest::high {
+    namespace path ::plest::strip
+
     # Half width of a signal pin bar: under the 0.30 um that needs the M1.e
     # space, and wide enough for the router's Via1 (0.21 um of Metal1)
     variable pin_half 0.14
@@ -10,7 +12,7 @@ namespace eval ::plest::high {
 # line wider than 0.30 um over a run of more than 1 um, such as a rail
 dict set ::plest::rules M1.e 0.22
 
-# Return the device windows of the high row for ::plest::ladder::strip
+# Return the device windows of the high row for ::plest::strip::place
 proc ::plest::high::window {} {
     set well [::plest::template::row high nwell_bottom]
     return [dict create \
@@ -53,7 +55,7 @@ proc ::plest::high::levels {} {
     }
 
     # Metal2 lanes: k over the nMOS contacts, m over the pMOS contacts
-    set lane [::plest::ladder::lane_height]
+    set lane [lane_height]
     set half_track [expr {$::plest::template::track_width / 2.0}]
     set k_bottom [expr {($n_bottom + $n_top - $lane) / 2.0}]
     set m_bottom [expr {($p_bottom + $p_top - $lane) / 2.0}]
@@ -114,58 +116,6 @@ proc ::plest::high::fingers {devices counts} {
     return $result
 }
 
-# Return the columns of a strip from first, alternating between two nets,
-# around the given number of fingers of one device
-proc ::plest::high::alternate {device count first second} {
-    set items [list $first]
-    for {set finger 0} {$finger < $count} {incr finger} {
-        lappend items $device [expr {$finger % 2 ? $first : $second}]
-    }
-    return $items
-}
-
-# Join strip item lists that share their end columns
-proc ::plest::high::chain {args} {
-    set items {}
-    foreach part $args {
-        if {$part eq ""} {
-            continue
-        }
-        if {$items eq ""} {
-            set items $part
-        } elseif {[lindex $items end] ne [lindex $part 0]} {
-            error "strip part from [lindex $part 0] does not continue column [lindex $items end]"
-        } else {
-            lappend items {*}[lrange $part 1 end]
-        }
-    }
-    return $items
-}
-
-# Return the indices of a strip's records (columns or gates) whose first
-# item is name
-proc ::plest::high::records {strip kind name} {
-    set indices {}
-    set index 0
-    foreach record [dict get $strip $kind] {
-        if {[lindex $record 0] eq $name} {
-            lappend indices $index
-        }
-        incr index
-    }
-    return $indices
-}
-
-# Return the indices of a strip's columns on a net
-proc ::plest::high::columns {strip net} {
-    return [records $strip columns $net]
-}
-
-# Return the indices of a strip's gates of a device
-proc ::plest::high::gates {strip device} {
-    return [records $strip gates $device]
-}
-
 # Draw Metal1 along a row from x1 to x2
 proc ::plest::high::row_wire {row x1 x2} {
     lassign [level $row] bottom top
@@ -182,8 +132,8 @@ proc ::plest::high::row_contact {row x} {
 # Run a gate's poly to a row, a contact pad wide, and contact it there
 proc ::plest::high::gate_contact {strip index row} {
     lassign [level $row] bottom top
-    lassign [::plest::ladder::gate_record $strip $index] - - left right gate_bottom gate_top
-    set x [::plest::ladder::gate $strip $index]
+    lassign [gate_record $strip $index] - - left right gate_bottom gate_top
+    set x [gate $strip $index]
     set half [expr {min($right - $left, $::plest::template::contact_size + 2 * [::plest::rule Cnt.d]) / 2.0}]
     set y [expr {($bottom + $top) / 2.0}]
     if {$y > $gate_top} {
@@ -206,11 +156,11 @@ proc ::plest::high::gate_bar {strip first last row} {
             || $high > [dict get $window p_bottom] - [::plest::rule Gat.d] + 1e-6 && $low < [dict get $window p_top]} {
         error "a poly bar in $row comes near the diffusion"
     }
-    lassign [::plest::ladder::gate_record $strip $first] - - left
-    lassign [::plest::ladder::gate_record $strip $last] - - - right
+    lassign [gate_record $strip $first] - - left
+    lassign [gate_record $strip $last] - - - right
     ::plest::paint poly $left $low $right $high
     for {set index $first} {$index <= $last} {incr index} {
-        ::plest::ladder::gate_to $strip $index [expr {($low + $high) / 2.0}]
+        gate_to $strip $index [expr {($low + $high) / 2.0}]
     }
 }
 
@@ -220,48 +170,38 @@ proc ::plest::high::under_bar {strip x1 x2 indices} {
     lassign [level under_bar] bottom top
     ::plest::paint poly $x1 $bottom $x2 $top
     foreach index $indices {
-        ::plest::ladder::gate_to $strip $index $bottom
+        gate_to $strip $index $bottom
     }
 }
 
 # Run a column's Metal1 into a row
 proc ::plest::high::column_to_row {strip index row} {
     lassign [level $row] bottom top
-    lassign [::plest::ladder::column_record $strip $index] - - low high
+    lassign [column_record $strip $index] - - low high
     if {$top > $high} {
-        ::plest::ladder::column_to $strip $index $top
+        column_to $strip $index $top
     } else {
-        ::plest::ladder::column_to $strip $index $bottom
+        column_to $strip $index $bottom
     }
 }
 
 # Run a column's Metal1 to the rail of its strip
 proc ::plest::high::column_to_rail {strip index} {
-    lassign [::plest::ladder::column_record $strip $index] - - low
+    lassign [column_record $strip $index] - - low
     if {$low > $::plest::template::track_centre} {
-        ::plest::ladder::column_to $strip $index $::plest::template::row_height
+        column_to $strip $index $::plest::template::row_height
     } else {
-        ::plest::ladder::column_to $strip $index 0
+        column_to $strip $index 0
     }
-}
-
-# Join an nMOS column to the pMOS column right above it with Metal1
-proc ::plest::high::column_across {n_strip n_index p_strip p_index} {
-    lassign [::plest::ladder::column_record $n_strip $n_index] - x low high
-    lassign [::plest::ladder::column_record $p_strip $p_index] - p_x p_low p_high
-    if {abs($x - $p_x) > 1e-6} {
-        error "columns at $x and $p_x do not line up"
-    }
-    ::plest::ladder::riser $x $high $p_low
 }
 
 # Run an nMOS gate's poly straight up to the pMOS gate above it, at the
 # shorter gate's length so that neither diffusion is touched
 proc ::plest::high::gate_across {n_strip n_index p_strip p_index} {
-    lassign [::plest::ladder::gate_record $n_strip $n_index] - - left right - top
-    lassign [::plest::ladder::gate_record $p_strip $p_index] - - p_left p_right bottom
+    lassign [gate_record $n_strip $n_index] - - left right - top
+    lassign [gate_record $p_strip $p_index] - - p_left p_right bottom
     if {abs(($left + $right) - ($p_left + $p_right)) > 1e-6} {
-        error "gates at [::plest::ladder::gate $n_strip $n_index] and [::plest::ladder::gate $p_strip $p_index] do not line up"
+        error "gates at [gate $n_strip $n_index] and [gate $p_strip $p_index] do not line up"
     }
     set half [expr {min($right - $left, $p_right - $p_left) / 2.0}]
     set x [expr {($left + $right) / 2.0}]
@@ -286,9 +226,9 @@ proc ::plest::high::lane_wire {lane x1 x2} {
 # Join a column to a lane with a Via1, running its Metal1 there
 proc ::plest::high::column_via {strip index lane} {
     lassign [level $lane] bottom top
-    lassign [::plest::ladder::column_record $strip $index] - x low high
-    ::plest::ladder::column_to $strip $index $top
-    ::plest::ladder::column_to $strip $index $bottom
+    lassign [column_record $strip $index] - x low high
+    column_to $strip $index $top
+    column_to $strip $index $bottom
     lane_via $lane $x
 }
 
@@ -313,7 +253,7 @@ proc ::plest::high::via_riser {x y1 y2} {
 # Record a signal pin as a bar over a column from y1 to y2
 proc ::plest::high::pin_bar {name strip index y1 y2 direction} {
     variable pin_half
-    set x [::plest::ladder::column $strip $index]
+    set x [column $strip $index]
     ::plest::paint metal1 [expr {$x - $pin_half}] $y1 [expr {$x + $pin_half}] $y2
     ::plest::pin $name [expr {$x - $pin_half}] $y1 [expr {$x + $pin_half}] $y2 $direction signal
 }

@@ -1,32 +1,20 @@
-# Ladder-row strips, channel levels and the bias network
+# Ladder-row channel levels, routing and the bias network
 
 namespace eval ::plest::ladder {
+    namespace path ::plest::strip
+
     # Widest nMOS finger that a contact pad may sit above, across the
     # channel from it
     variable short_n 0.60
 }
 
-# Kit rules in um (SG13G2 Layout Rules, Section 5): poly width, Metal1
-# area, Metal1 around a Via1 cut, Metal2 width and space, and its space to
-# a line wider than 0.39 um
-dict set ::plest::rules Gat.a 0.13
-dict set ::plest::rules M1.d 0.09
-dict set ::plest::rules V1.c 0.01
+# Kit rules in um (SG13G2 Layout Rules, Section 5): Metal2 width and space
 dict set ::plest::rules Mn.a 0.20
 dict set ::plest::rules Mn.b 0.21
-dict set ::plest::rules Mn.e 0.24
 
 # Look up a kit rule
 proc ::plest::ladder::rule {name} {
     return [::plest::rule $name]
-}
-
-# Return the height of a Metal2 lane: a Via1 cut with the least Metal1
-# around it (V1.a, V1.c). A via area this narrow and a via side long still
-# gets its cut, centred (a probe on this machine at 50 positions), and the
-# Metal past the cut along the lane meets V1.c1.
-proc ::plest::ladder::lane_height {} {
-    return [expr {[rule via.a] + 2 * [rule V1.c]}]
 }
 
 # Return the heights of the device windows and of the channel's levels
@@ -129,255 +117,6 @@ proc ::plest::ladder::fingers {devices strips} {
     return $result
 }
 
-# Draw one strip of devices on a shared diffusion, its first column centred
-# at x. Items alternate column nets and device names; a column net may carry
-# a contact height, NET/HEIGHT, for a column kept short. nMOS sit on the
-# window's bottom, pMOS hang from its top. Where a finger is narrower than
-# its neighbour, its gate moves off the shared column so that its poly
-# clears the wider diffusion (Gat.d). Returns the columns {net x
-# metal_bottom metal_top} and gates {device net left right bottom top};
-# with draw 0 it only places them. Another row kind passes its own window
-# (n_bottom n_top p_bottom p_top), and a strip may keep a larger
-# contact-to-gate distance than Cnt.f.
-proc ::plest::ladder::strip {kind x items devices widths {draw 1} {window {}} {gap {}}} {
-    upvar 1 $widths left_widths
-    set spare $left_widths
-    set layers [dict get $::plest::device_layers $kind]
-    set diffusion [dict get $layers diffusion]
-    set contact [dict get $layers contact]
-    set gate [dict get $layers gate]
-    set levels [expr {$window eq "" ? [levels] : $window}]
-    set size $::plest::template::contact_size
-    set enclosure [::plest::rule Cnt.c]
-    set to_gate [::plest::gate_gap $gap]
-    set endcap [::plest::rule Gat.c]
-    set metal_endcap [::plest::rule M1.c1]
-    set reach [expr {$size / 2.0 + $enclosure}]
-    set step [expr {max(0.0, [::plest::rule Gat.d] - ($to_gate + $size / 2.0 - $reach))}]
-    set model [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos hvnmos sg13_hv_nmos hvpmos sg13_hv_pmos} $kind]
-    set lower [expr {$kind in {nmos hvnmos}}]
-    if {[llength $items] % 2 != 1} {
-        error "strip $items does not end on a column"
-    }
-
-    # Take each finger's width and check its terminals against its columns
-    set fingers {}
-    set specs {}
-    foreach {column name} [concat $items [list {}]] {
-        lappend specs [split $column /]
-        if {$name eq ""} {
-            break
-        }
-        set device [dict get $devices $name]
-        if {[dict get $device model] ne $model} {
-            error "$name is [dict get $device model], drawn in a $kind strip"
-        }
-        set finger [lindex [dict get $spare $name] 0]
-        dict set spare $name [lrange [dict get $spare $name] 1 end]
-        if {$finger eq ""} {
-            error "$name is drawn more often than it was split"
-        }
-        lassign [dict get $device nets] drain gate_net source
-        lappend fingers [list $name $gate_net $finger $drain $source [dict get $device l]]
-    }
-    set index 0
-    foreach record $fingers {
-        lassign $record name - - drain source
-        set pair [list [lindex $specs $index 0] [lindex $specs [expr {$index + 1}] 0]]
-        if {[lsort $pair] ne [lsort [list $drain $source]]} {
-            error "$name joins $drain and $source, drawn between [join $pair { and }]"
-        }
-        incr index
-    }
-
-    # Place columns and gates from left to right
-    set columns {}
-    set gates {}
-    set centre $x
-    set index 0
-    foreach spec $specs {
-        lassign $spec net height
-        set before [lindex $fingers [expr {$index - 1}] 2]
-        set after [lindex $fingers $index 2]
-        if {$index > 0 && $after ne "" && $before < $after - 1e-6} {
-            set centre [expr {$centre + $step}]
-        }
-        lappend columns [list $net [::plest::snap $centre] $height]
-        if {$after eq ""} {
-            break
-        }
-        set left [expr {$centre + $size / 2.0 + $to_gate}]
-        if {$index > 0 && $before > $after + 1e-6} {
-            set left [expr {$left + $step}]
-        }
-        lassign [lindex $fingers $index] name gate_net finger - - length
-        set right [expr {$left + $length}]
-        lappend gates [list $name $gate_net [::plest::snap $left] [::plest::snap $right] $finger]
-        set centre [expr {$right + $to_gate + $size / 2.0}]
-        incr index
-    }
-
-    # Give each finger its window height
-    set placed {}
-    foreach record $gates {
-        lassign $record name gate_net left right finger
-        if {$lower} {
-            set bottom [dict get $levels n_bottom]
-            set top [expr {$bottom + $finger}]
-            if {$top > [dict get $levels n_top] + 1e-6} {
-                error "$name finger of $finger um leaves the nMOS window"
-            }
-        } else {
-            set top [dict get $levels p_top]
-            set bottom [expr {$top - $finger}]
-            if {$bottom < [dict get $levels p_bottom] - 1e-6} {
-                error "$name finger of $finger um leaves the pMOS window"
-            }
-        }
-        lappend placed [list $name $gate_net $left $right [::plest::snap $bottom] [::plest::snap $top]]
-    }
-
-    # Contact each column over its tallest neighbour, or its given height
-    set result_columns {}
-    set index 0
-    foreach record $columns {
-        lassign $record net centre height
-        set tallest 0.0
-        foreach neighbour [list [expr {$index - 1}] $index] {
-            if {$neighbour >= 0 && $neighbour < [llength $placed]} {
-                lassign [lindex $placed $neighbour] - - - - bottom top
-                set tallest [expr {max($tallest, $top - $bottom)}]
-            }
-        }
-        if {$height eq ""} {
-            set height $tallest
-        } elseif {$height > $tallest + 1e-6} {
-            error "column $net at $centre: contacts $height um on $tallest um of diffusion"
-        }
-        if {$lower} {
-            set low [expr {[dict get $levels n_bottom] + $enclosure}]
-            set high [expr {[dict get $levels n_bottom] + $height - $enclosure}]
-        } else {
-            set low [expr {[dict get $levels p_top] - $height + $enclosure}]
-            set high [expr {[dict get $levels p_top] - $enclosure}]
-        }
-        if {$high - $low < $size - 1e-6} {
-            error "column $net at $centre: no room for a contact"
-        }
-        lappend result_columns [list $net $centre [::plest::snap [expr {$low - $metal_endcap}]] \
-            [::plest::snap [expr {$high + $metal_endcap}]] $low $high]
-        incr index
-    }
-    set left_widths $spare
-    if {!$draw} {
-        return [dict create columns [lmap record $result_columns {lrange $record 0 3}] gates $placed]
-    }
-
-    # Paint each finger's diffusion, gate and gate ends
-    set index 0
-    foreach record $placed {
-        lassign $record name gate_net left right bottom top
-        set column_left [lindex $result_columns $index 1]
-        set column_right [lindex $result_columns [expr {$index + 1}] 1]
-        ::plest::paint $diffusion [expr {$column_left - $reach}] $bottom [expr {$column_right + $reach}] $top
-        ::plest::paint $gate $left $bottom $right $top
-        ::plest::paint poly $left [expr {$bottom - $endcap}] $right $bottom
-        ::plest::paint poly $left $top $right [expr {$top + $endcap}]
-        incr index
-    }
-
-    # Paint each column's contacts and Metal1
-    set half [expr {$size / 2.0}]
-    set result {}
-    foreach record $result_columns {
-        lassign $record net centre metal_low metal_high low high
-        ::plest::paint $contact [expr {$centre - $half}] $low [expr {$centre + $half}] $high
-        ::plest::paint metal1 [expr {$centre - $half}] $metal_low [expr {$centre + $half}] $metal_high
-        lappend result [list $net $centre $metal_low $metal_high]
-    }
-    return [dict create columns $result gates $placed]
-}
-
-# Return the offset of a strip's gate from its first column, leaving the
-# widths for the strip's own drawing
-proc ::plest::ladder::gate_offset {kind items devices widths index} {
-    upvar 1 $widths left_widths
-    set copy $left_widths
-    set strip [strip $kind 0.0 $items $devices copy 0]
-    return [gate $strip $index]
-}
-
-# Let cell generators call column and gate by their short names
-namespace eval ::plest::ladder {
-    namespace export column gate
-}
-
-# Return the x of a strip's column
-proc ::plest::ladder::column {strip index} {
-    set record [lindex [dict get $strip columns] $index]
-    if {$record eq ""} {
-        error "no column $index"
-    }
-    return [lindex $record 1]
-}
-
-# Return the record of a strip's column
-proc ::plest::ladder::column_record {strip index} {
-    return [lindex [dict get $strip columns] $index]
-}
-
-# Return the record of a strip's gate
-proc ::plest::ladder::gate_record {strip index} {
-    set record [lindex [dict get $strip gates] $index]
-    if {$record eq ""} {
-        error "no gate $index"
-    }
-    return $record
-}
-
-# Return the centre x of a strip's gate
-proc ::plest::ladder::gate {strip index} {
-    lassign [gate_record $strip $index] - - left right
-    return [::plest::snap [expr {($left + $right) / 2.0}]]
-}
-
-# Return the x where a strip's diffusion ends on the right
-proc ::plest::ladder::right_end {strip} {
-    set last [lindex [dict get $strip columns] end 1]
-    return [::plest::snap [expr {$last + $::plest::template::contact_size / 2.0 + [::plest::rule Cnt.c]}]]
-}
-
-# Extend a gate's poly from its diffusion to height y, at the gate's width
-proc ::plest::ladder::gate_to {strip index y} {
-    lassign [gate_record $strip $index] name net left right bottom top
-    if {$y > $top} {
-        ::plest::paint poly $left $top $right $y
-    } else {
-        ::plest::paint poly $left $y $right $bottom
-    }
-}
-
-# Extend a column's Metal1 to height y
-proc ::plest::ladder::column_to {strip index y} {
-    lassign [column_record $strip $index] net x low high
-    set half [expr {$::plest::template::contact_size / 2.0}]
-    if {$y > $high} {
-        ::plest::paint metal1 [expr {$x - $half}] $low [expr {$x + $half}] $y
-    } elseif {$y < $low} {
-        ::plest::paint metal1 [expr {$x - $half}] $y [expr {$x + $half}] $high
-    }
-}
-
-# Draw a poly contact at x y with its Metal1 running up and down
-proc ::plest::ladder::upright_contact {x y} {
-    set half [expr {$::plest::template::contact_size / 2.0}]
-    set pad [expr {$half + [rule Cnt.d]}]
-    set metal [expr {$half + [rule M1.c1]}]
-    ::plest::paint poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    ::plest::paint pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    ::plest::paint metal1 [expr {$x - $half}] [expr {$y - $metal}] [expr {$x + $half}] [expr {$y + $metal}]
-}
-
 # Draw a poly contact in a channel row (n_row, spine or p_row) at x,
 # with its Metal1 along the row
 proc ::plest::ladder::row_contact {row x} {
@@ -416,12 +155,6 @@ proc ::plest::ladder::lane_jog {x from to} {
     ::plest::paint metal2 [expr {$x - $half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $half}] [tcl::mathfunc::max {*}$ys]
 }
 
-# Draw a vertical Metal1 wire of contact width at x from y1 to y2
-proc ::plest::ladder::riser {x y1 y2} {
-    set half [expr {$::plest::template::contact_size / 2.0}]
-    ::plest::paint metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
 # Draw the spine from x1 to x2
 proc ::plest::ladder::spine {x1 x2} {
     row_wire spine $x1 $x2
@@ -435,19 +168,6 @@ proc ::plest::ladder::bias_vias {xs} {
     foreach x $xs {
         ::plest::via via1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
     }
-}
-
-# Return the centre-to-centre distance of the end columns of two strips
-# side by side (Act.b between their diffusions)
-proc ::plest::ladder::strip_pitch {} {
-    return [expr {$::plest::template::contact_size + 2 * [rule Cnt.c] + [rule Act.b]}]
-}
-
-# Return the distance from a strip's end column to a poly contact beside
-# the strip, its pad clear of the diffusion (Gat.d)
-proc ::plest::ladder::pad_offset {} {
-    set size $::plest::template::contact_size
-    return [expr {$size / 2.0 + [rule Cnt.c] + [rule Gat.d] + $size / 2.0 + [rule Cnt.d]}]
 }
 
 # Join gates first..last of an nMOS strip with poly under the diffusion
@@ -518,15 +238,6 @@ proc ::plest::ladder::gate_across {n_strip n_index p_strip p_index} {
         error "gates at [gate $n_strip $n_index] and [gate $p_strip $p_index] do not line up"
     }
     ::plest::paint poly $left $top $right $bottom
-}
-
-# Return how far a gate's p_row contact moves off its centre, away from a
-# wider finger's diffusion on the column beside it (Cnt.e)
-proc ::plest::ladder::contact_shift {strip index column} {
-    set size $::plest::template::contact_size
-    set edge [expr {abs([gate $strip $index] - [column $strip $column])}]
-    set need [expr {$size / 2.0 + [rule Cnt.c] + [rule Cnt.e] + $size / 2.0}]
-    return [::plest::snap [expr {max(0.0, $need - $edge)}]]
 }
 
 # Run a column's Metal1 into a channel row
@@ -601,13 +312,6 @@ proc ::plest::ladder::drop {x lanes} {
 proc ::plest::ladder::gate_drop {strip index lanes} {
     gate_contact $strip $index p_row
     drop [gate $strip $index] $lanes
-}
-
-# Return the distance from a gate to a riser beside its contact row
-# contact, shift further out when the contact moved away
-proc ::plest::ladder::riser_offset {{shift 0}} {
-    set size $::plest::template::contact_size
-    return [expr {$size / 2.0 + [rule M1.c1] + [rule M1.b] + $size / 2.0 + $shift}]
 }
 
 # Drop from a pMOS strip's end column to the spine on side -1 (west) or 1

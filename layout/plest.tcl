@@ -5,7 +5,7 @@ namespace eval ::plest {
 }
 
 source [file join $::plest::root template plest_template.tcl]
-foreach part {cell row device port schematic via ladder high} {
+foreach part {cell row device port schematic via strip ladder high} {
     source [file join $::plest::root layout $part.tcl]
 }
 unset part

@@ -306,7 +306,7 @@ test layout-16 {a missing cell LEF fails} -body {
     merge missing.lef plest_case_a plest_case_d
 } -returnCodes error -match glob -result {*couldn't open*}
 
-# High-row strips
+# High-row fingers
 test layout-17 {each width splits into the drawn fingers} -body {
     plest::high::fingers [case_devices plest_case_5] {MN0 2 MP0 1}
 } -result {MN0 {0.560 0.560} MP0 0.630}
@@ -327,14 +327,16 @@ test layout-21 {a finger 1 nm off the 5 nm grid fails} -body {
     plest::high::fingers [case_devices plest_case_6] {MN0 2}
 } -returnCodes error -result {MN0 finger width 0.561 um is off the 5 nm grid}
 
+# Strip item lists
 test layout-22 {strip parts that share their end columns join} -body {
-    plest::high::chain [plest::high::alternate MN0 2 A B] {} [plest::high::alternate MN1 1 A C]
+    plest::strip::chain [plest::strip::alternate MN0 2 A B] {} [plest::strip::alternate MN1 1 A C]
 } -result {A MN0 B MN0 A MN1 C}
 
 test layout-23 {strip parts that do not share a column fail} -body {
-    plest::high::chain [plest::high::alternate MN0 1 A B] [plest::high::alternate MN1 1 A C]
+    plest::strip::chain [plest::strip::alternate MN0 1 A B] [plest::strip::alternate MN1 1 A C]
 } -returnCodes error -result {strip part from A does not continue column B}
 
+# High-row channel rows
 test layout-24 {the high row's channel rows and lanes sit where the cells expect} -body {
     plest::high::levels
 } -result {low_row {1.490 1.650} middle_row {1.870 2.030} high_row {2.250 2.410} under_row {0.440 0.600} under_bar {0.220 0.410} lane_k {0.945 1.155} lane_m {2.780 2.990}}

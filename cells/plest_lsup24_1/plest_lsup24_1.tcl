@@ -1,12 +1,12 @@
 # plest_lsup24_1 layout
 source [file join [file dirname [file normalize [info script]]] .. .. layout plest.tcl]
 
-namespace import ::plest::ladder::column ::plest::ladder::gate
+namespace import ::plest::strip::column ::plest::strip::gate
 
 # Return a gate's offset from the first column of its strip, as drawn
 proc offset {kind items index} {
-    upvar 1 devices devices widths widths
-    return [plest::ladder::gate_offset $kind $items $devices widths $index]
+    upvar 1 devices devices widths widths window window
+    return [plest::strip::gate_offset $kind $items $devices widths $index $window]
 }
 
 # Place the strips from west to east, with draw 0 only to find where the
@@ -15,58 +15,59 @@ proc offset {kind items index} {
 # of its nMOS half for the landing of its top pMOS gate.
 proc place {devices widths strips draw} {
     dict with strips {}
+    set window [plest::ladder::levels]
     set size $plest::template::contact_size
-    set pitch [plest::ladder::strip_pitch]
-    set beside [plest::ladder::pad_offset]
+    set pitch [plest::strip::strip_pitch]
+    set beside [plest::strip::pad_offset]
     set clear [expr {$::plest::via_side / 2.0 + [plest::rule M1.b] + $size / 2.0}]
     set edge [expr {[plest::rule Act.b] / 2.0 + $size / 2.0 + [plest::rule Cnt.c]}]
 
     # Place the output leg's unit at the west edge, the P driver's fingers
     # either side of P's landing and the outer nMOS last
     set x_y [expr {$edge + [offset pmos $p_y 4]}]
-    set s(p_y) [plest::ladder::strip pmos [expr {$x_y - [offset pmos $p_y 4]}] $p_y $devices widths $draw]
-    set s(n_y) [plest::ladder::strip nmos [expr {$x_y - [offset nmos $n_y 0]}] $n_y $devices widths $draw]
-    set s(n_yb) [plest::ladder::strip nmos [expr {[column $s(n_y) end] + $pitch}] $n_yb $devices widths $draw]
+    set s(p_y) [plest::strip::place pmos [expr {$x_y - [offset pmos $p_y 4]}] $p_y $devices widths $draw $window]
+    set s(n_y) [plest::strip::place nmos [expr {$x_y - [offset nmos $n_y 0]}] $n_y $devices widths $draw $window]
+    set s(n_yb) [plest::strip::place nmos [expr {[column $s(n_y) end] + $pitch}] $n_yb $devices widths $draw $window]
     set s(p_landing) [expr {[column $s(n_yb) end] + $beside}]
-    set s(n_yp) [plest::ladder::strip nmos [expr {$s(p_landing) + $beside}] $n_yp $devices widths $draw]
-    set s(n_yo) [plest::ladder::strip nmos [expr {[column $s(n_yp) end] + $pitch}] $n_yo $devices widths $draw]
+    set s(n_yp) [plest::strip::place nmos [expr {$s(p_landing) + $beside}] $n_yp $devices widths $draw $window]
+    set s(n_yo) [plest::strip::place nmos [expr {[column $s(n_yp) end] + $pitch}] $n_yo $devices widths $draw $window]
 
     # Place the output leg's pMOS: holders and middle devices clear of
     # gnY's drop, the P driver over its nMOS twin, the outer devices past
     # the P line
     set drop [gate $s(n_y) 2]
     set holder [expr {$drop + $size / 2.0 + [plest::rule M1.c1] + [plest::rule M1.b] + $size / 2.0 \
-        - [offset pmos $p_y1 0] + [plest::ladder::riser_offset [holder_shift pmos $p_y1 0 1]]}]
-    set s(p_y1) [plest::ladder::strip pmos [plest::snap $holder] $p_y1 $devices widths $draw]
-    set s(p_yb) [plest::ladder::strip pmos [expr {[gate $s(n_yb) 3] - [offset pmos $p_yb 0]}] $p_yb $devices widths $draw]
-    set s(p_yo) [plest::ladder::strip pmos [expr {$s(p_landing) + $beside}] $p_yo $devices widths $draw]
+        - [offset pmos $p_y1 0] + [plest::strip::riser_offset [holder_shift pmos $p_y1 0 1]]}]
+    set s(p_y1) [plest::strip::place pmos [plest::snap $holder] $p_y1 $devices widths $draw $window]
+    set s(p_yb) [plest::strip::place pmos [expr {[gate $s(n_yb) 3] - [offset pmos $p_yb 0]}] $p_yb $devices widths $draw $window]
+    set s(p_yo) [plest::strip::place pmos [expr {$s(p_landing) + $beside}] $p_yo $devices widths $draw $window]
 
     # Place the left branch past its well, the right branch's outer pMOS
     # over one of its top nMOS, then its middle pMOS group and outer pMOS
     set x_l [plest::snap [expr {[column $s(n_yo) end] + [offset pmos $p_l 2] - [offset pmos $p_l 0] + $clear}]]
-    set s(p_l) [plest::ladder::strip pmos [expr {$x_l - [offset pmos $p_l 2]}] $p_l $devices widths $draw]
-    set s(n_l) [plest::ladder::strip nmos [expr {$x_l - [offset nmos $n_l 0]}] $n_l $devices widths $draw]
-    set s(n_lb) [plest::ladder::strip nmos [expr {[column $s(n_l) end] + $pitch}] $n_lb $devices widths $draw]
-    set s(n_lc) [plest::ladder::strip nmos [expr {[column $s(n_lb) end] + $pitch}] $n_lc $devices widths $draw]
-    set s(n_a) [plest::ladder::strip nmos [expr {[column $s(n_lc) end] + $pitch}] $n_a $devices widths $draw]
-    set s(p_lg) [plest::ladder::strip pmos [expr {[gate $s(n_l) 4] - [offset pmos $p_lg 0]}] $p_lg $devices widths $draw]
-    set s(p_lk) [plest::ladder::strip pmos [expr {[column $s(p_lg) end] + $pitch}] $p_lk $devices widths $draw]
-    set shift [plest::ladder::contact_shift $s(p_lk) 2 2]
-    set x [expr {[gate $s(p_lk) 2] + [plest::ladder::riser_offset $shift] + $size / 2.0 + [plest::rule M1.b] + $size / 2.0}]
-    set s(p_l1) [plest::ladder::strip pmos [plest::snap $x] $p_l1 $devices widths $draw]
+    set s(p_l) [plest::strip::place pmos [expr {$x_l - [offset pmos $p_l 2]}] $p_l $devices widths $draw $window]
+    set s(n_l) [plest::strip::place nmos [expr {$x_l - [offset nmos $n_l 0]}] $n_l $devices widths $draw $window]
+    set s(n_lb) [plest::strip::place nmos [expr {[column $s(n_l) end] + $pitch}] $n_lb $devices widths $draw $window]
+    set s(n_lc) [plest::strip::place nmos [expr {[column $s(n_lb) end] + $pitch}] $n_lc $devices widths $draw $window]
+    set s(n_a) [plest::strip::place nmos [expr {[column $s(n_lc) end] + $pitch}] $n_a $devices widths $draw $window]
+    set s(p_lg) [plest::strip::place pmos [expr {[gate $s(n_l) 4] - [offset pmos $p_lg 0]}] $p_lg $devices widths $draw $window]
+    set s(p_lk) [plest::strip::place pmos [expr {[column $s(p_lg) end] + $pitch}] $p_lk $devices widths $draw $window]
+    set shift [plest::strip::contact_shift $s(p_lk) 2 2]
+    set x [expr {[gate $s(p_lk) 2] + [plest::strip::riser_offset $shift] + $size / 2.0 + [plest::rule M1.b] + $size / 2.0}]
+    set s(p_l1) [plest::strip::place pmos [plest::snap $x] $p_l1 $devices widths $draw $window]
 
     # Place the right branch past its well, or past the left branch's pMOS
     # with room for its own middle pMOS group west of its unit
     set x_r_n [expr {[column $s(n_a) end] + [offset pmos $p_r 5] - [offset pmos $p_r 3] + $clear}]
     set x_r_p [expr {[column $s(p_l1) end] + max($pitch, [riser_room $p_r]) + [offset pmos $p_r 5]}]
     set x_r [plest::snap [expr {max($x_r_n, $x_r_p)}]]
-    set s(n_r) [plest::ladder::strip nmos [expr {$x_r - [offset nmos $n_r 0]}] $n_r $devices widths $draw]
-    set s(p_r) [plest::ladder::strip pmos [expr {$x_r - [offset pmos $p_r 5]}] $p_r $devices widths $draw]
-    set s(p_rg) [plest::ladder::strip pmos [expr {[gate $s(n_r) 4] - [offset pmos $p_rg 0]}] $p_rg $devices widths $draw]
+    set s(n_r) [plest::strip::place nmos [expr {$x_r - [offset nmos $n_r 0]}] $n_r $devices widths $draw $window]
+    set s(p_r) [plest::strip::place pmos [expr {$x_r - [offset pmos $p_r 5]}] $p_r $devices widths $draw $window]
+    set s(p_rg) [plest::strip::place pmos [expr {[gate $s(n_r) 4] - [offset pmos $p_rg 0]}] $p_rg $devices widths $draw $window]
 
     set east 0.0
     foreach name [dict keys $strips] {
-        set east [expr {max($east, [plest::ladder::right_end $s($name)])}]
+        set east [expr {max($east, [plest::strip::right_end $s($name)])}]
     }
     set s(east) [expr {$east + [plest::rule Act.b] / 2.0}]
     return [array get s]
@@ -75,21 +76,21 @@ proc place {devices widths strips draw} {
 # Return how far a holder gate's p_row contact moves away from the wider
 # capacitor diffusion on its column, on a trial placement of the strip
 proc holder_shift {kind items index column} {
-    upvar 1 devices devices widths widths
+    upvar 1 devices devices widths widths window window
     set copy $widths
-    set strip [plest::ladder::strip $kind 0.0 $items $devices copy 0]
-    return [plest::ladder::contact_shift $strip $index $column]
+    set strip [plest::strip::place $kind 0.0 $items $devices copy 0 $window]
+    return [plest::strip::contact_shift $strip $index $column]
 }
 
 # Return how far a pMOS strip's first column keeps from the strip before
 # it, for the riser west of that column past its holder contact
 proc riser_room {items} {
-    upvar 1 devices devices widths widths
+    upvar 1 devices devices widths widths window window
     set copy $widths
-    set strip [plest::ladder::strip pmos 0.0 $items $devices copy 0]
-    set shift [plest::ladder::contact_shift $strip 0 1]
+    set strip [plest::strip::place pmos 0.0 $items $devices copy 0 $window]
+    set shift [plest::strip::contact_shift $strip 0 1]
     set size $plest::template::contact_size
-    return [expr {[plest::ladder::riser_offset $shift] - [gate $strip 0] + $size / 2.0 + [plest::rule M1.b] + $size / 2.0}]
+    return [expr {[plest::strip::riser_offset $shift] - [gate $strip 0] + $size / 2.0 + [plest::rule M1.b] + $size / 2.0}]
 }
 
 plest::generate plest_lsup24_1 {
@@ -159,9 +160,9 @@ plest::generate plest_lsup24_1 {
     plest::ladder::lane_wire a [column $s(n_y) 6] [column $s(n_yo) 1]
 
     # Join P's driver fingers and its landing in n_row
-    plest::paint poly [lindex [plest::ladder::gate_record $s(n_yb) 3] 2] \
+    plest::paint poly [lindex [plest::strip::gate_record $s(n_yb) 3] 2] \
         [expr {$plest::template::tie_half_height + [plest::rule Gat.d]}] \
-        [lindex [plest::ladder::gate_record $s(n_yp) 0] 3] [expr {[dict get $levels n_bottom] - [plest::rule Gat.d]}]
+        [lindex [plest::strip::gate_record $s(n_yp) 0] 3] [expr {[dict get $levels n_bottom] - [plest::rule Gat.d]}]
     plest::ladder::column_to_row $s(n_yb) 4 n_row
     plest::ladder::column_to_row $s(n_yp) 0 n_row
     plest::ladder::row_contact n_row $s(p_landing)
@@ -225,7 +226,7 @@ plest::generate plest_lsup24_1 {
 
     # Join uo in p_row over the holder caps and middle pMOS, whose gates
     # share a spine contact with the middle nMOS gates
-    set shift [plest::ladder::contact_shift $s(p_y1) 0 1]
+    set shift [plest::strip::contact_shift $s(p_y1) 0 1]
     plest::ladder::end_riser $s(p_y1) 0 -1 $shift
     plest::ladder::gate_contact $s(p_y1) 0 p_row -$shift
     plest::ladder::top_bar $s(p_y1) 0 1
@@ -253,12 +254,12 @@ plest::generate plest_lsup24_1 {
     set x $s(p_landing)
     plest::paint poly [expr {$x - $line}] [expr {[dict get $levels n_row] + $size / 2.0}] [expr {$x + $line}] $bar
     set y [expr {$p_top - [plest::rule Cnt.c] - $size / 2.0}]
-    plest::ladder::upright_contact $x $y
+    plest::strip::upright_contact $x $y
     plest::paint poly [expr {$x - $size / 2.0 - [plest::rule Cnt.d]}] $y [expr {$x + $size / 2.0 + [plest::rule Cnt.d]}] $bar
     plest::paint metal1 [expr {[column $s(p_yb) 1] - $size / 2.0}] [expr {$y - $size / 2.0}] [expr {$x + $size / 2.0}] [expr {$y + $size / 2.0}]
     plest::ladder::top_bar $s(p_yo) 0 2
     lassign [plest::ladder::top_bar_span] low high
-    plest::paint poly [expr {$x - $line}] $low [lindex [plest::ladder::gate_record $s(p_yo) 0] 2] $high
+    plest::paint poly [expr {$x - $line}] $low [lindex [plest::strip::gate_record $s(p_yo) 0] 2] $high
 
     # Join the outer pMOS to VDD and wo along lane d
     plest::ladder::column_to_rail $s(p_yo) 0
@@ -284,7 +285,7 @@ plest::generate plest_lsup24_1 {
     plest::ladder::column_via $s(p_lg) 0 d
 
     # Join wL in p_row over the left middle pMOS and holder caps
-    set shift [plest::ladder::contact_shift $s(p_lk) 2 2]
+    set shift [plest::strip::contact_shift $s(p_lk) 2 2]
     plest::ladder::column_via $s(p_lk) 0 m
     plest::ladder::lane_wire m [column $s(p_l) 0] [column $s(p_lk) 0]
     plest::ladder::gate_contact $s(p_lk) 2 p_row $shift
@@ -311,7 +312,7 @@ plest::generate plest_lsup24_1 {
 
     # Join wR in p_row over the right holder caps and middle pMOS, and zR
     # from its outer pMOS along lane d
-    set shift [plest::ladder::contact_shift $s(p_r) 0 1]
+    set shift [plest::strip::contact_shift $s(p_r) 0 1]
     plest::ladder::end_riser $s(p_r) 0 -1 $shift
     plest::ladder::gate_contact $s(p_r) 0 p_row -$shift
     plest::ladder::top_bar $s(p_r) 0 1
@@ -336,7 +337,7 @@ plest::generate plest_lsup24_1 {
 
     # Draw the row: well, pSD band, rails, ties, track and the spine
     plest::frame
-    set west [expr {[gate $s(n_y) 0] - [plest::ladder::riser_offset] - $size / 2.0}]
+    set west [expr {[gate $s(n_y) 0] - [plest::strip::riser_offset] - $size / 2.0}]
     plest::ladder::spine $west [expr {[column $s(n_r) end] + $size / 2.0}]
 
     # Join the bias network to the track over three rising VBIAS columns
@@ -346,7 +347,7 @@ plest::generate plest_lsup24_1 {
     # Make A the pass device's source column and Y the output leg's y column
     set top [expr {[dict get $levels n_row] + $size}]
     foreach {name strip index direction} [list A $s(n_a) 0 input Y $s(n_y) 4 output] {
-        lassign [plest::ladder::column_record $strip $index] - x low
+        lassign [plest::strip::column_record $strip $index] - x low
         plest::pin $name [expr {$x - $size / 2.0}] $low [expr {$x + $size / 2.0}] $top $direction signal
     }
 }

@@ -72,7 +72,7 @@ The rise grows with VDD, because MPK is stronger there, and the fall shrinks, be
 
 ## Layout
 
-The cell is 41 sites wide (19.68 um by 3.78 um, 74.39 um2), drawn by cells/plest_lsup33_1/plest_lsup33_1.tcl with the high row's strip code in layout/high.tcl. From west to east the nMOS strip holds the eight fingers of MNB with A at both ends, a pad where A comes up from its bar under the strips, then MNS, three fingers of MNA, the four fingers of MNY and the other three fingers of MNA, so that MNY shares VSS with MNA on both sides. The pMOS strip holds MPZ and MPK on a shared VDD column, MPS with its drain above that of MNS, and MPY above the middle gates of MNY. The gates of MNB take VDDL from the track through Via1s. inverted runs on a Metal2 lane above the pMOS strip to the pMOS pair, clear of the track, because its wiring capacitance sets both delays. A is a pin below the track and Y a pin above it.
+The cell is 41 sites wide (19.68 um by 3.78 um, 74.39 um2), drawn by cells/plest_lsup33_1/plest_lsup33_1.tcl with the strip code in layout/strip.tcl and the high row's channel rows in layout/high.tcl. From west to east the nMOS strip holds the eight fingers of MNB with A at both ends, a pad where A comes up from its bar under the strips, then MNS, three fingers of MNA, the four fingers of MNY and the other three fingers of MNA, so that MNY shares VSS with MNA on both sides. The pMOS strip holds MPZ and MPK on a shared VDD column, MPS with its drain above that of MNS, and MPY above the middle gates of MNY. The gates of MNB take VDDL from the track through Via1s. inverted runs on a Metal2 lane above the pMOS strip to the pMOS pair, clear of the track, because its wiring capacitance sets both delays. A is a pin below the track and Y a pin above it.
 
 The extracted netlist carries 16.1 fF of wiring capacitance, of which 5.3 fF is on inverted and 5.2 fF on A. It makes the cell about 25% slower than its schematic, as the table below shows.
 
