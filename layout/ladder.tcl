@@ -296,7 +296,7 @@ proc ::plest::ladder::gate_via_c {strip index} {
 }
 
 # Run Metal1 from p_row up to vias in the given lanes at x
-proc ::plest::ladder::drop {x lanes} {
+proc ::plest::ladder::lane_drop {x lanes} {
     set levels [levels]
     set half [expr {$::plest::via_side / 2.0}]
     set top [tcl::mathfunc::max {*}[lmap lane $lanes {lindex [dict get $levels lane_$lane] 1}]]
@@ -311,7 +311,7 @@ proc ::plest::ladder::drop {x lanes} {
 # Land an nMOS gate's poly in p_row, with a drop to the given lanes
 proc ::plest::ladder::gate_drop {strip index lanes} {
     gate_contact $strip $index p_row
-    drop [gate $strip $index] $lanes
+    lane_drop [gate $strip $index] $lanes
 }
 
 # Drop from a pMOS strip's end column to the spine on side -1 (west) or 1

@@ -5,6 +5,10 @@ namespace eval ::plest {
 }
 
 source [file join $::plest::root template plest_template.tcl]
+source [file join $::plest::root tcl files.tcl]
+namespace eval ::plest {
+    namespace import ::files::read_text ::files::write_text
+}
 foreach part {cell row device port schematic via strip ladder high} {
     source [file join $::plest::root layout $part.tcl]
 }

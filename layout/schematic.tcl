@@ -7,9 +7,7 @@ proc ::plest::schematic_lines {name} {
     if {![file exists $path]} {
         return {}
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     regsub -all {\n\+} $text { } text
     return [split $text \n]
 }

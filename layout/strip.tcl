@@ -334,7 +334,7 @@ proc ::plest::strip::lane_height {} {
 
 # Return the centre-to-centre distance of the end columns of two strips
 # side by side (Act.b between their diffusions)
-proc ::plest::strip::strip_pitch {} {
+proc ::plest::strip::pitch {} {
     return [expr {$::plest::template::contact_size + 2 * [::plest::rule Cnt.c] + [::plest::rule Act.b]}]
 }
 

@@ -5,6 +5,8 @@ import sys
 
 import klayout.db as db
 
+from gds import read_layout, region
+
 LAYERS = {
     "activ": (1, 0),
     "contact": (6, 0),
@@ -20,13 +22,6 @@ MIDDLE = ROW_HEIGHT // 2
 def fail(message):
     print("kit_heights: " + message, file=sys.stderr)
     sys.exit(1)
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def spans_at(shapes, x):
@@ -45,11 +40,7 @@ def overhangs(shapes, width):
 
 
 def measure(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail("cannot read %s: %s" % (path, error))
+    layout = read_layout(path, fail)
     if abs(layout.dbu - 0.001) > 1e-9:
         fail("database unit %g, expected 0.001" % layout.dbu)
 
@@ -60,14 +51,14 @@ def measure(path):
     for cell in layout.each_cell():
         if not cell.name.startswith("sg13g2_"):
             continue
-        boundary = region(layout, cell, "boundary").bbox()
+        boundary = region(layout, cell, LAYERS["boundary"]).bbox()
         if boundary.empty():
             continue
         if boundary.height() != ROW_HEIGHT or boundary.left != 0 or boundary.bottom != 0:
             continue
         count += 1
         width = boundary.width()
-        shapes = {name: region(layout, cell, name) for name in LAYERS}
+        shapes = {name: region(layout, cell, layer) for name, layer in LAYERS.items()}
 
         # Read heights at both side edges
         for x in (0, width):

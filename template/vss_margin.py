@@ -2,7 +2,7 @@
 
 import sys
 
-import klayout.db as db
+from gds import read_layout, region
 
 THICK_OXIDE = (44, 0)
 ACTIV = (1, 0)
@@ -14,23 +14,12 @@ def fail(message):
     sys.exit(1)
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def microns(value):
     return "%.3f" % (value / 1000.0)
 
 
 def measure(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail("cannot read %s: %s" % (path, error))
+    layout = read_layout(path, fail)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         fail("%s holds %d top cells, expected one" % (path, len(tops)))

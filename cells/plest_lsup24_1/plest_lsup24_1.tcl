@@ -17,7 +17,7 @@ proc place {devices widths strips draw} {
     dict with strips {}
     set window [plest::ladder::levels]
     set size $plest::template::contact_size
-    set pitch [plest::strip::strip_pitch]
+    set pitch [plest::strip::pitch]
     set beside [plest::strip::pad_offset]
     set clear [expr {$::plest::via_side / 2.0 + [plest::rule M1.b] + $size / 2.0}]
     set edge [expr {[plest::rule Act.b] / 2.0 + $size / 2.0 + [plest::rule Cnt.c]}]

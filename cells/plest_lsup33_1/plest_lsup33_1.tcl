@@ -30,7 +30,7 @@ proc offset {kind items index} {
 proc place {devices widths strips gaps draw} {
     dict with strips {}
     set window [plest::high::window]
-    set pitch [plest::strip::strip_pitch]
+    set pitch [plest::strip::pitch]
     set edge [expr {[plest::rule Act.b] / 2.0 + $plest::template::contact_size / 2.0 + [plest::rule Cnt.c]}]
 
     set s(n_pass) [plest::strip::place hvnmos $edge $n_pass $devices widths $draw $window]
