@@ -14,6 +14,19 @@
 
 `tests/all.tcl` now runs the test files side by side, as many as there are cores, because the time-step tests each simulate for a minute or more.
 
+The repair that moved the strip procedures into layout/strip.tcl, renamed the characteriser's procedures in snake_case and gave every script one file reader changed no simulation: every deck that signoff wrote is the same as before but for its run folder's path, and every figure and verdict of the three configurations is identical. Two more runs of `bash .ci/run` in fresh clones of main at commit "Share one file reader in the layout scripts, the LEF merger and the template's GDS scripts, and rename the ladder's drop, which Magic's own drop command would stand in for unseen" on 2026-12-21, with an empty HOME, measured it:
+
+| Step | 8 cores | 2 cores |
+| --- | ---: | ---: |
+| installs | 5 s | 4 s |
+| layouts, LEF, extraction | 3 s | 6 s |
+| characterisation, 5 by 5 | 78 s | 230 s |
+| own tests (`tests/all.tcl`, 600 tests, 2 listed misses) | 91 s | 206 s |
+| signoff run | 362 s | 1188 s |
+| whole `.ci/run` | 539 s | 1635 s |
+
+The results bench took 14 s on 8 cores after the first of these runs. Against the runs after the time-step change the steps took 5% to 11% longer, within this machine's spread from run to run: plest_lsup24_1's delay row took 640 CPU seconds against 489 s with identical decks. At 1635 s the projection below comes to 4600 s, or 77 minutes.
+
 | signoff configuration, from its first file to its report | Before, 8 cores | After, 8 cores | Before, 2 cores | After, 2 cores |
 | --- | ---: | ---: | ---: | ---: |
 | plest_core | 99 s | 44 s | 320 s | 158 s |
