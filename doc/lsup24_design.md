@@ -50,25 +50,25 @@ Every pMOS sits in the cell's one NWell on VDD, including those whose source is 
 
 ## Device voltages
 
-bench/stress.tcl runs both output edges at 50 ps input slew with 10 fF and at the four corners of the Liberty grid (18.6 ps and 2.5 ns, each with 1 fF and 300 fF), and reports every device's worst gate-source, gate-drain and drain-source voltage and its gate-bulk voltage in accumulation. The schematic figures below come from `signoff sim signoff/plest_ladder.toml stress_lsup24 --schematic` on the schematic as committed, at -40 C and each corner's temperature; "+10%" is the worst of the cases in which the ladder supply, the core supply or both are 10% above nominal. VBIAS is half of the ladder supply in every case.
+bench/stress.tcl runs both output edges at 50 ps input slew with 10 fF and at the four corners of the Liberty grid (18.6 ps and 2.5 ns, each with 1 fF and 300 fF), and reports every device's worst gate-source, gate-drain and drain-source voltage and its gate-bulk voltage in accumulation. The schematic figures below come from `signoff sim signoff/plest_ladder.toml stress_lsup24 --schematic` on the schematic as committed, run on 2026-12-21 after the code repair that doc/ci_budget.md names, at -40 C and each corner's temperature; "+10%" is the worst of the cases in which the ladder supply, the core supply or both are 10% above nominal. VBIAS is half of the ladder supply in every case.
 
 | Corner | Supplies | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Gate-bulk (V) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| typ | nominal | 1.281 | 1.281 | 1.281 | 0.059 |
-| typ | +10% | 1.387 | 1.387 | 1.387 | 0.064 |
-| slow | nominal | 1.135 | 1.136 | 1.157 | 0.054 |
-| slow | +10% | 1.248 | 1.248 | 1.258 | 0.059 |
+| typ | nominal | 1.2815 | 1.2815 | 1.2815 | 0.0596 |
+| typ | +10% | 1.3875 | 1.3875 | 1.3875 | 0.0647 |
+| slow | nominal | 1.1345 | 1.1357 | 1.1600 | 0.0545 |
+| slow | +10% | 1.2474 | 1.2474 | 1.2574 | 0.0592 |
 
 Every pair stays within the 1.32 V target at nominal supplies and within the 1.65 V limit at +10% on the schematic.
 
-The same cases on the extracted netlist, from the rows `lsup24_stress_*` of `signoff run signoff/plest_ladder.toml` on 2026-12-20 (run folder build/signoff/plest_ladder/spec/stress_lsup24):
+The same cases on the extracted netlist, from the rows `lsup24_stress_*` of `signoff run signoff/plest_ladder.toml` in the 8-core CI run of the same commit (run folder build/signoff/plest_ladder/spec/stress_lsup24). The run of 2026-12-20 gave the same figures to the millivolt.
 
 | Corner | Supplies | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Gate-bulk (V) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| typ | nominal | 1.361 | 1.361 | 1.361 | 0.043 |
-| typ | +10% | 1.471 | 1.471 | 1.471 | 0.046 |
-| slow | nominal | 1.179 | 1.179 | 1.269 | 0.041 |
-| slow | +10% | 1.280 | 1.280 | 1.336 | 0.043 |
+| typ | nominal | 1.3611 | 1.3611 | 1.3611 | 0.0431 |
+| typ | +10% | 1.4714 | 1.4714 | 1.4714 | 0.0458 |
+| slow | nominal | 1.1790 | 1.1790 | 1.2690 | 0.0407 |
+| slow | +10% | 1.2802 | 1.2802 | 1.3360 | 0.0433 |
 
 The 1.65 V limit holds everywhere. At typ and nominal supplies the extracted cell misses the 1.32 V target by 41 mV, which stays on the pending list. The worst devices are the output leg's middle pMOS (MPM), its holder MKY and its capacitor MCWY, all between wo and uo, 0.9 ns after a fast input rise with 1 fF on Y. When the pMOS leg turns on, the top pMOS MPT has its gate at 0 V and holds uo close to Y, so the middle device takes the drop until Y rises. The wiring capacitance on uo (about 3.9 fF in the extraction) dilutes MCWY's coupling, which the schematic does not show.
 
