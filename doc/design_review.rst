@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, a second review of the plan followed as a list of cases, and a third review read the later additions. These tables keep every finding with the fix that the project took and the test, run or pending row that covers it. A row whose part is not built yet names its pending row in signoff/pending and the issue that will build it.
+The plan was reviewed once before any design work, a second review of the plan followed as a list of cases, and a third review read the later additions. Findings from use came later, from cases run on the built cells. These tables keep every finding with the fix that the project took and the test, run or pending row that covers it. A row whose part is not built yet names its pending row in signoff/pending and the issue that will build it.
 
 First review
 ------------
@@ -163,3 +163,17 @@ The third review read the plan's additions for the sequential cells, the down-sh
      - With level-shifter attributes only, a power-intent flow either declares no isolation on the core-to-2.4 V crossings or names a 3.3 V isolation cell on a 2.4 V net.
      - Not built yet. Both enable shifters carry the level-shifter and the isolation attributes, with both enable-pin attributes on EN.
      - Pending rows ``plan:cell:plest_lsup33en_1`` and ``plan:cell:plest_lsup24en_1``.
+
+Findings from use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Case
+     - Failing case
+     - Covered by
+   * - U1
+     - A soft or divided VBIAS source, a core supply ramping while VBIAS floats, and a core switched off with A high each break or overstress the ladder.
+     - The ladder paragraph of README.md and the user pages now state each condition.

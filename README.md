@@ -42,7 +42,11 @@ A high row carries the 1.2 V core supply VDDL on a Metal2 track at mid-height. p
 
 plest_lsup33_1 takes VDDL on the gate of its complementary pull-down, whose source is A, so the core cell that drives A sinks that pull-down's current while A is low (about 70 uA at ss and 125 C just after A falls, on the extracted netlist). Its output is not defined while VDDL is at 0 V, so keep an isolation cell after it where the core can be switched off. doc/lsup33_sizing.md describes the cell. The high library has three Liberty corners: typ, slow (VDD 3.00 V) and slow_high (ss, VDDL 1.08 V, VDD 3.60 V, 125 C), the legal supply pair at which plest_lsup33_1 rises slowest, so close setup timing on both slow files.
 
-A ladder row carries VBIAS, half of its VDD, on a Metal2 track at mid-height. Feed VBIAS from a source that is either at half of the ladder supply or switched off (high impedance) whenever the ladder supply is up, and that can sink current as well as deliver it, because the shifter's upper half returns charge into VBIAS on every output edge. plest_tapladder_1 holds a floating VBIAS within 1.65 V of both rails while the ladder cells are idle, but it cannot drain the charge of switching cells, so hold the ladder inputs still while VBIAS floats. No cell can hold VBIAS against a source that drives it near 0 V while VDD is at 2.4 V, and the ladder cells are then overstressed. doc/lsup24_design.md describes the shifter and doc/tapladder_clamp.md the clamp.
+A ladder row carries VBIAS, half of its VDD, on a Metal2 track at mid-height. Feed VBIAS like a supply, from a low-impedance, decoupled source as for VDD24, never through a resistor or from a divider. Whenever the ladder supply is up, that source must be at half of the ladder supply or switched off (high impedance), and it must sink current as well as deliver it, because the shifter's upper half returns charge into VBIAS on every output edge. The ladder cells' figures hold with VBIAS held by an ideal source. With a source as soft as the 1 mS of the late bias case in doc/tapladder_clamp.md, count24 of counter_io stops following the count.
+
+plest_tapladder_1 holds a floating VBIAS within 1.65 V of both rails while the ladder cells are idle, but it cannot drain the charge of switching cells, so hold the ladder inputs still while VBIAS floats. While VBIAS floats, the core supply that drives the ladder inputs must stay steady too. An input that rises with its core supply is an edge and overstresses the ladder cells, so bring the core up before the ladder supply, or only once VBIAS is driven. No cell can hold VBIAS against a source that drives it near 0 V while VDD is at 2.4 V, and the ladder cells are then overstressed.
+
+The ladder's standby figures hold with the core supply up. With the core supply off, a plest_lsup24_1 whose input was high draws current from VBIAS into the core supply through its pass device, far above the leakage target. doc/lsup24_design.md describes the shifter and doc/tapladder_clamp.md the clamp.
 
 ## Setting up
 

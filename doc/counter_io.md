@@ -39,7 +39,9 @@ Signal pins on the top and bottom edges are on Metal2, those on the left edge on
 | VDD24 | supply | 2.4 V | bottom | at x = 25.56 um |
 | VBIAS | supply | 1.2 V | bottom | ladder bias, at x = 13.20 um |
 
-Before you switch VDD off, assert iso33 and keep it asserted until VDD is back up. count33 and alive33 then stay low. The 2.4 V outputs have no isolation, so you must not rely on count24 while VDD is off. Feed VBIAS at half of VDD24 whenever VDD24 is up.
+Before you switch VDD off, assert iso33 and keep it asserted until VDD is back up. count33 and alive33 then stay low. The 2.4 V outputs have no isolation, so you must not rely on count24 while VDD is off. While VDD is off, each plest_lsup24_1 whose input was high draws current from VBIAS into VDD through its pass device, far above the leakage target.
+
+Feed VBIAS at half of VDD24 whenever VDD24 is up, like a supply, from a low-impedance, decoupled source as for VDD24, never through a resistor or from a divider. The ladder cells' figures, and so the timing of count24 on this page, hold with VBIAS held by an ideal source. With a source as soft as the 1 mS of the late bias case in doc/tapladder_clamp.md, count24 stops following the count.
 
 ## Running the flow
 

@@ -74,11 +74,11 @@ The 1.65 V limit holds everywhere. At typ and nominal supplies the extracted cel
 
 ## Power-up
 
-`bench/stress.tcl -ramps` runs the cell beside plest_tapladder_1 while VDD ramps from 0 V in 1 us, with VBIAS driven alongside, with the bias source connecting 1 us after VDD is up, and with VBIAS floating; in each case A toggles once 2 us after the ramp. In the CI run of 2026-12-21 that doc/ci_budget.md names, the first two cases keep every device within 1.41 V (typ, +10%). In the floating case each output edge moves charge from VDD into VBIAS, because the upper half and the pMOS leg driver discharge into VBIAS and the lower half draws less from it, and VBIAS climbs to 2.18 V at typ and 1.98 V at slow. The run of 2026-12-20 gave 2.16 V, because its fixed 0.5 ns step was too coarse for the floating bias (doc/ci_budget.md). The clamp in plest_tapladder_1 is sized for leakage and cannot drain that charge between edges, so this case stays on the pending list. Hold the ladder inputs still while VBIAS floats.
+`bench/stress.tcl -ramps` runs the cell beside plest_tapladder_1 while VDD ramps from 0 V in 1 us, with VBIAS driven alongside, with the bias source connecting 1 us after VDD is up, and with VBIAS floating; in each case A toggles once 2 us after the ramp. In the CI run of 2026-12-21 that doc/ci_budget.md names, the first two cases keep every device within 1.41 V (typ, +10%). In the floating case each output edge moves charge from VDD into VBIAS, because the upper half and the pMOS leg driver discharge into VBIAS and the lower half draws less from it, and VBIAS climbs to 2.18 V at typ and 1.98 V at slow. The run of 2026-12-20 gave 2.16 V, because its fixed 0.5 ns step was too coarse for the floating bias (doc/ci_budget.md). The clamp in plest_tapladder_1 is sized for leakage and cannot drain that charge between edges, so this case stays on the pending list. Hold the ladder inputs still while VBIAS floats. While VBIAS floats, the core supply that drives A must stay steady too. An input that rises with its core supply is an edge and overstresses the cell, so bring the core up before the ladder supply, or only once VBIAS is driven.
 
 ## Timing, power and area
 
-The cell is 65 sites wide (31.20 um by 3.78 um, 117.94 um²). doc/results.md gives its figures beside the kit's buffers. At 50 ps input slew and 10 fF the extracted cell rises in 982 ps and falls in 1217 ps at typ, and in 1572 ps and 2074 ps at slow, against 86 ps and 127 ps for sg13g2_buf_1 (the CI run of 2026-12-21 that doc/ci_budget.md names). The fall depends on how long the cell has idled, because inner nodes that only subthreshold current moves keep creeping for tens of nanoseconds after each edge: with 10 ns of rest before the edge instead of 60 ns it took 1188 ps at typ and 2005 ps at slow. Each output edge takes 410 fJ to 430 fJ from VDD at typ, and VBIAS returns 20 fJ to 73 fJ. Standby current is 0.48 nA from VDD and 0.30 nA into or out of VBIAS at typ, and 5.7 nA and 2.9 nA at slow.
+The cell is 65 sites wide (31.20 um by 3.78 um, 117.94 um²). doc/results.md gives its figures beside the kit's buffers. At 50 ps input slew and 10 fF the extracted cell rises in 982 ps and falls in 1217 ps at typ, and in 1572 ps and 2074 ps at slow, against 86 ps and 127 ps for sg13g2_buf_1 (the CI run of 2026-12-21 that doc/ci_budget.md names). The fall depends on how long the cell has idled, because inner nodes that only subthreshold current moves keep creeping for tens of nanoseconds after each edge: with 10 ns of rest before the edge instead of 60 ns it took 1188 ps at typ and 2005 ps at slow. Each output edge takes 410 fJ to 430 fJ from VDD at typ, and VBIAS returns 20 fJ to 73 fJ. Standby current is 0.48 nA from VDD and 0.30 nA into or out of VBIAS at typ, and 5.7 nA and 2.9 nA at slow. These figures hold with the core supply up. With the core supply off, a plest_lsup24_1 whose input was high draws current from VBIAS into the core supply through its pass device, far above the leakage target.
 
 The delay comes from the latch. The branch pulled down must first win against its own outer pMOS through five stacked devices, and the other branch then rises through three pMOS in series before its gate image turns the first branch's pull-up off. Each stage is slowed by the wiring capacitance of the gate images, gnR above all (about 8 fF in the extraction). The input's capacitance in the Liberty files is about 80 fF, because the pass device MN1R draws the right branch's charge from the gate that drives A.
 

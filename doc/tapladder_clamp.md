@@ -48,7 +48,7 @@ While VBIAS floats, it is set by the clamp against the leakage of the ladder cel
 
 The 20 nA at tt, 25 C and at ss, 125 C is the project's assumption for several ladder cells per tap. The other points scale it with the off current of a minimum sg13_lv device (W 1 um, L 0.13 um, 1.2 V across it), which the bench prints as off_n_pa and off_p_pa. Relative to tt at 25 C (23.9 pA nMOS, 42.0 pA pMOS), that current is 1/25 and 1/28 at tt and -40 C, 1/18 and 1/15 at ss and 25 C, and 1/158 and 1/231 at ss and -40 C, and the table rounds each scaled figure up. At tt and 125 C the off current is 62 to 66 times that at 25 C, so a row there may leak far more than 20 nA, and the table keeps 20 nA only for lack of a better figure.
 
-The imbalance grows in proportion to VDD during the ramp, and like a transistor's leakage it fades within a few kT/q of the rail that it flows to, so that it never drives VBIAS past a rail while VDD is low. VBIAS also carries 20 fF for the track and ladder cells beyond the tap, placed to VDD when the imbalance flows into VBIAS and to VSS when it flows out, so that both push the same way. VDD ramps from 0 V in 1 us or 100 us. A floating case runs 20 us past the ramp, and a DC operating point gives the level that VBIAS settles at. In a late case the bias source is off for 1 us after VDD is up, and then its output conductance rises to 1 mS over another 1 us, pulling VBIAS to VDD/2.
+The imbalance grows in proportion to VDD during the ramp, and like a transistor's leakage it fades within a few kT/q of the rail that it flows to, so that it never drives VBIAS past a rail while VDD is low. VBIAS also carries 20 fF for the track and ladder cells beyond the tap, placed to VDD when the imbalance flows into VBIAS and to VSS when it flows out, so that both push the same way. VDD ramps from 0 V in 1 us or 100 us. A floating case runs 20 us past the ramp, and a DC operating point gives the level that VBIAS settles at. In a late case the bias source is off for 1 us after VDD is up, and then its output conductance rises to 1 mS over another 1 us, pulling VBIAS to VDD/2. That 1 mS models a source that is connecting, not one that can feed switching cells.
 
 The clamp holds VBIAS inside the window at every point, on the schematic and on the extracted netlist. The table gives the extracted cell's lowest and highest VBIAS once VDD is up, over the floating and late cases at both ramps and the settled levels, and the largest voltage between VBIAS and each rail at any time. The last two columns give the current that the clamp draws from VBIAS held at 1.65 V and delivers into VBIAS held at VDD - 1.65 V, which is the largest imbalance it holds inside the window.
 
