@@ -12,9 +12,10 @@ namespace eval delay {
     # after each input edge before its load's share, long enough for every
     # inner node of the cell to move less than 1 mV in the last nanosecond
     # at every corner and stress case. Inner nodes of plest_lsup24_1 and
-    # plest_isolo_1 that only subthreshold current moves keep creeping for
-    # tens of nanoseconds, and the complementary input of plest_lsup33_1
-    # rises through its pass device for over 10 ns.
+    # plest_isolo_1 that only subthreshold current moves keep creeping more
+    # slowly after that, those of plest_lsup24_1 for microseconds, so its
+    # fall here is faster than from rest. The complementary input of
+    # plest_lsup33_1 rises through its pass device for over 10 ns.
     # A cell with several inputs lists each with the level (low or high) that
     # lets the others control the output, and is held there while another
     # input switches. A supply marked through only passes through the cell,
@@ -270,17 +271,10 @@ proc delay::settling {setup} {
     return [expr {[dict exists $setup window] ? [dict get $setup window] : $window}]
 }
 
-proc delay::deck {cell header netlist nodes levels vin slew load seed {held {}}} {
-    variable truncation
-    variable relative
-    variable divisor
-    variable settle_span
-    variable end_margin
-    set timing [timing $slew $load [settling [setup $cell]]]
-    dict with timing {}
-    set vout [dict get $levels VDD]
+# Write a deck's title, includes, cell and fixed sources.
+proc delay::head {title cell header netlist nodes levels held} {
     set lines [list \
-        "* delay bench $cell" \
+        "* $title $cell" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         "XDUT $nodes $cell"]
@@ -290,6 +284,19 @@ proc delay::deck {cell header netlist nodes levels vin slew load seed {held {}}}
     dict for {port volts} $held {
         lappend lines "V[string toupper [held_node $port]] [held_node $port] 0 $volts"
     }
+    return $lines
+}
+
+proc delay::deck {cell header netlist nodes levels vin slew load seed {held {}}} {
+    variable truncation
+    variable relative
+    variable divisor
+    variable settle_span
+    variable end_margin
+    set timing [timing $slew $load [settling [setup $cell]]]
+    dict with timing {}
+    set vout [dict get $levels VDD]
+    set lines [head "delay bench" $cell $header $netlist $nodes $levels $held]
     lappend lines \
         [format "VINPUT input 0 dc 0 pwl(0 0 %.6g 0 %.6g %g %.6g %g %.6g 0)" \
             $rise [expr {$rise + $ramp}] $vin $fall $vin [expr {$fall + $ramp}]] \

@@ -140,17 +140,7 @@ proc settled::deck {cell header netlist nodes levels held vin edge direction sle
     dict with timing {}
     set vout [dict get $levels VDD]
     lassign [expr {$edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] start end
-    set lines [list \
-        "* settled edge bench $cell" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        "XDUT $nodes $cell"]
-    dict for {port volts} $levels {
-        lappend lines "V[string toupper [delay::node $port]] [delay::node $port] 0 $volts"
-    }
-    dict for {port volts} $held {
-        lappend lines "V[string toupper [delay::held_node $port]] [delay::held_node $port] 0 $volts"
-    }
+    set lines [delay::head "settled edge bench" $cell $header $netlist $nodes $levels $held]
     lappend lines \
         [format "VINPUT input 0 pwl(0 %g %.6g %g %.6g %g)" $start $begin $start [expr {$begin + $ramp}] $end] \
         [format "CLOAD output 0 %.6g" $load] \

@@ -50,20 +50,20 @@ proc char::canonical {name state} {
     return $result
 }
 
-# Make the job of one arc point
-proc char::arc_job {runs corner name arc side row column netlist window attempt} {
+# Make the job of one arc point, for the input edges not yet measured
+proc char::arc_job {runs corner name arc side row column netlist window attempt {input_edges {rise fall}} {kept {}}} {
     variable slews
     variable loads
     set slew [expr {[lindex $slews $row] * 1e-9}]
     set load [expr {[lindex $loads $column] * 1e-12}]
-    set built [arc_deck $name $arc $side $slew $load $corner $netlist $window]
+    set built [arc_deck $name $arc $side $slew $load $corner $netlist $window $input_edges]
     set tag "[dict get $arc input]_[dict get $arc output]_[state_name $side]_${row}_${column}"
     return [dict merge $built [dict create \
         label "$corner $name [dict get $arc input]->[dict get $arc output] [state_name $side] slew $row load $column" \
         folder [file join $runs $corner $name arc_$tag] \
         finish [namespace current]::finish_arc \
         kind arc corner $corner cell $name arc $arc side $side row $row column $column \
-        netlist $netlist window $window attempt $attempt base $runs]]
+        netlist $netlist window $window attempt $attempt base $runs kept $kept]]
 }
 
 # Make the job of one leakage state
@@ -76,26 +76,32 @@ proc char::leak_job {runs corner name state netlist} {
         kind leak corner $corner cell $name state $state]]
 }
 
-# Check a finished run and read its waveforms
-proc char::read_run {job status} {
+# Check a finished run and read one of its waveforms
+proc char::read_run {job status name stop} {
     set folder [dict get $job folder]
     if {$status ne "0"} {
         error "ngspice exited with status $status: [log_error $folder]"
     }
-    set wave [read_wave [file join $folder wave.txt] [dict get $job columns]]
-    check_stop $wave [dict get $job stop]
+    set wave [read_wave [file join $folder $name] [dict get $job columns]]
+    check_stop $wave $stop
     return $wave
 }
 
-# Finish an arc run: store it, or widen its window
+# Finish an arc run: store it, or run its unsettled edges again in a wider
+# window
 proc char::finish_arc {job status} {
     variable store
     variable rerun_limit
-    set wave [read_run $job $status]
     set attempt [dict get $job attempt]
-    set measured_edges {}
+    set waves [dict create]
+    set kept [dict get $job kept]
+    set short {}
     foreach edge [dict get $job edges] {
-        set measured [measure_edge $wave $edge]
+        set name [dict get $edge waveform]
+        if {![dict exists $waves $name]} {
+            dict set waves $name [read_run $job $status $name [dict get $edge stop]]
+        }
+        set measured [measure_edge [dict get $waves $name] $edge]
         set state [dict get $measured status]
         set step [next_step $state $attempt $rerun_limit]
         if {$step eq "fail"} {
@@ -105,17 +111,28 @@ proc char::finish_arc {job status} {
             error [dict get $measured reason]
         }
         if {$step eq "rerun"} {
-            set window [expr {2.0 * [dict get $job window]}]
-            incr attempt
-            set next [arc_job [dict get $job base] [dict get $job corner] [dict get $job cell] \
-                [dict get $job arc] [dict get $job side] [dict get $job row] [dict get $job column] \
-                [dict get $job netlist] $window $attempt]
-            dict set next note "[dict get $measured reason]; rerun $attempt of $rerun_limit with a [format %.3g [expr {$window * 1e9}]] ns window"
-            return $next
+            lappend short [dict get $edge input_edge] [dict get $measured reason]
+            continue
         }
         dict set measured input_edge [dict get $edge input_edge]
         dict set measured direction [dict get $edge direction]
-        lappend measured_edges $measured
+        dict set kept [dict get $edge input_edge] $measured
+    }
+    if {[llength $short] > 0} {
+        set window [expr {2.0 * [dict get $job window]}]
+        incr attempt
+        set next [arc_job [dict get $job base] [dict get $job corner] [dict get $job cell] \
+            [dict get $job arc] [dict get $job side] [dict get $job row] [dict get $job column] \
+            [dict get $job netlist] $window $attempt [dict keys $short] $kept]
+        dict set next note "[join [dict values $short] {; }]; rerun $attempt of $rerun_limit of the input's [join [dict keys $short] { and }] with a [format %.3g [expr {$window * 1e9}]] ns window"
+        return $next
+    }
+    set measured_edges {}
+    foreach input_edge {rise fall} {
+        if {![dict exists $kept $input_edge]} {
+            error "no measured input $input_edge"
+        }
+        lappend measured_edges [dict get $kept $input_edge]
     }
     set arc [dict get $job arc]
     set key [list [dict get $job corner] [dict get $job cell] arc [dict get $arc input] \
@@ -127,7 +144,7 @@ proc char::finish_arc {job status} {
 # Finish a leakage run
 proc char::finish_leak {job status} {
     variable store
-    set wave [read_run $job $status]
+    set wave [read_run $job $status [dict get $job waveform] [dict get $job stop]]
     set name [dict get $job cell]
     set state [dict get $job state]
     set corner [dict get $job corner]

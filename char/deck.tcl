@@ -109,15 +109,20 @@ proc char::instance {name netlist} {
     return "xdut [join $ports] $name"
 }
 
-# Write the control block around an analysis
-proc char::control {analysis columns} {
+# Write the control block around the analyses and their writes
+proc char::control {body} {
     return [list ".control" "set num_threads=1" "set rndseed=1" \
-        "set wr_singlescale" "set wr_vecnames" $analysis \
-        "wrdata wave.txt [join $columns]" ".endc" ".end"]
+        "set wr_singlescale" "set wr_vecnames" {*}$body ".endc" ".end"]
 }
 
 # Build an arc deck: one input rise and one input fall at one grid point
-proc char::arc_deck {name arc side slew load corner netlist window} {
+#
+# Each edge is a transient of its own from the operating point at the
+# input's old level, the fall after an alter of the input source. An edge
+# that follows the other one closely meets inner nodes that are still
+# moving: those of plest_lsup24_1 creep for microseconds, and its fall then
+# reads up to 15% fast.
+proc char::arc_deck {name arc side slew load corner netlist window {input_edges {rise fall}}} {
     variable lead
     variable steps_per_ramp
     variable shortest_step
@@ -132,8 +137,11 @@ proc char::arc_deck {name arc side slew load corner netlist window} {
     set sense [dict get $arc sense]
     lassign [pin_levels $name $input $corner] input_low input_high
     lassign [pin_levels $name $output $corner] output_low output_high
+    if {[llength $input_edges] == 0 || [llength [lsearch -all -not -regexp $input_edges {^(rise|fall)$}]] > 0} {
+        error "input edges must be rise or fall, not '$input_edges'"
+    }
 
-    # Place the straight ramps, whose 20 to 80 percent time is the slew
+    # Place the straight ramp, whose 20 to 80 percent time is the slew
     set share [expr {0.01 * ([dict get $thresholds slew_upper] - [dict get $thresholds slew_lower])}]
     set ramp [expr {$slew / $share}]
     set step [expr {min(max($ramp / $steps_per_ramp, $shortest_step), $longest_step)}]
@@ -142,17 +150,16 @@ proc char::arc_deck {name arc side slew load corner netlist window} {
     # a half steps of a fixed step, ngspice 45 ended some runs at the stop
     # time with "Timestep too small" (a step of 2.5e-24 s).
     set window [expr {ceil($window / $step - 1e-9) * $step}]
-    set rise $lead
-    set fall [expr {$rise + $ramp + $window}]
-    set stop [expr {$fall + $ramp + $window}]
+    set stop [expr {$lead + $ramp + $window}]
 
     set title "$name [dict get $arc input] to $output, slew [format %.4g $slew] s, load [format %.4g $load] F, $corner"
     set lines [deck_head $title $name $corner $netlist]
 
     # Inputs
-    lappend lines [format "%s %s 0 pwl(0 %g %.6g %g %.6g %g %.6g %g %.6g %g)" \
-        [source $input] $input $input_low $rise $input_low [expr {$rise + $ramp}] $input_high \
-        $fall $input_high [expr {$fall + $ramp}] $input_low]
+    set points [dict create \
+        rise [list 0 $input_low $lead $input_low [expr {$lead + $ramp}] $input_high] \
+        fall [list 0 $input_high $lead $input_high [expr {$lead + $ramp}] $input_low]]
+    lappend lines "[source $input] $input 0 pwl([join [lmap value [dict get $points [lindex $input_edges 0]] {format %.6g $value}]])"
     dict for {pin value} $side {
         lassign [pin_levels $name $pin $corner] low high
         lappend lines "[source $pin] $pin 0 dc [expr {$value ? $high : $low}]"
@@ -168,7 +175,7 @@ proc char::arc_deck {name arc side slew load corner netlist window} {
     # Step control
     lappend lines [format ".option reltol=%g trtol=%g" $relative $truncation] ""
 
-    # Simulate and save the waveforms
+    # Simulate each edge and save its waveforms
     set currents {}
     dict for {pin entry} [supplies $name] {
         if {[string match *power [dict get $entry type]]} {
@@ -176,9 +183,17 @@ proc char::arc_deck {name arc side slew load corner netlist window} {
         }
     }
     set columns [concat [list "v($input)" "v($output)"] $currents [list "i([source $input])"]]
-    lappend lines {*}[control [format "tran %.6g %.6g 0 %.6g" $step $stop $maximum_step] $columns]
+    set analysis [format "tran %.10g %.10g 0 %.6g" $step $stop $maximum_step]
+    set body {}
+    foreach input_edge $input_edges {
+        if {[llength $body] > 0} {
+            lappend body "alter @[source $input]\[pwl\] = \[ [join [lmap value [dict get $points $input_edge] {format %.6g $value}]] \]"
+        }
+        lappend body $analysis "wrdata wave_$input_edge.txt [join $columns]"
+    }
+    lappend lines {*}[control $body]
 
-    # Describe both edges for the measurement
+    # Describe each edge for the measurement
     set row [dict get [cell $name] row]
     set supply_volts [dict create]
     dict for {pin entry} [supplies $name] {
@@ -188,10 +203,10 @@ proc char::arc_deck {name arc side slew load corner netlist window} {
     }
     set inverting [expr {$sense eq "negative_unate"}]
     set edges {}
-    foreach input_edge {rise fall} from [list $rise $fall] to [list $fall $stop] {
+    foreach input_edge $input_edges {
         set direction [expr {($input_edge eq "rise") != $inverting ? "rise" : "fall"}]
-        lappend edges [dict create from $from to $to input_edge $input_edge \
-            input_column "v($input)" input_low $input_low input_high $input_high \
+        lappend edges [dict create waveform wave_$input_edge.txt stop $stop from $lead to $stop \
+            input_edge $input_edge input_column "v($input)" input_low $input_low input_high $input_high \
             input_source "i([source $input])" \
             output_column "v($output)" output_low $output_low output_high $output_high \
             direction $direction supplies $supply_volts]
@@ -215,8 +230,8 @@ proc char::leak_deck {name state corner netlist} {
     foreach pin [pins_of $name output] {
         lappend columns "v($pin)"
     }
-    lappend lines {*}[control "tran 1e-12 1e-11" $columns]
-    return [dict create deck [join $lines \n]\n columns $columns stop 1e-11]
+    lappend lines {*}[control [list "tran 1e-12 1e-11" "wrdata wave.txt [join $columns]"]]
+    return [dict create deck [join $lines \n]\n columns $columns waveform wave.txt stop 1e-11]
 }
 
 # Measure a leakage run: the supply currents and the output levels

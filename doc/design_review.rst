@@ -177,3 +177,6 @@ Findings from use
    * - U1
      - A soft or divided VBIAS source, a core supply ramping while VBIAS floats, and a core switched off with A high each break or overstress the ladder.
      - The ladder paragraph of README.md and the user pages now state each condition.
+   * - U2
+     - The characteriser timed each fall right after the rise, before the cell settled, so plest_lsup24_1's cell_fall read up to 15% fast.
+     - Each edge starts from an operating point. Rows ``lsup24_settled_fall`` and ``lsup33_settled_fall``, ``tests/settled.test``.

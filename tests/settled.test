@@ -172,6 +172,45 @@ test settled-run-1 {the schematic falls from its operating point and prints ever
     list $status [dict keys $figures] [dict get $figures table_ps] [expr {[dict get $figures simulated_ps] > 500}]
 } -result {0 {simulated_ps table_ps error_pct allowance_ps error_to_allowance} 1200.0000 1}
 
+# Run the characteriser on one arc point of a netlist at the typical corner
+# and return its edges
+proc characterised {netlist row column} {
+    global root work
+    foreach part {measure deck pool characterise} {
+        source [file join $root char $part.tcl]
+    }
+    set folder [file join $work characterised]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $netlist [file join $folder plest_lsup24_1.spice]
+    array unset char::store
+    set jobs {}
+    foreach job [char::cell_jobs [file join $folder runs] typ plest_lsup24_1 $folder] {
+        if {[dict get $job kind] eq "arc" && [dict get $job row] == $row && [dict get $job column] == $column} {
+            lappend jobs $job
+        }
+    }
+    set failures [char::run_jobs $jobs 1]
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $char::store([list typ plest_lsup24_1 arc A Y {} $row $column])
+}
+
+test settled-run-3 {the bench's fall matches the characteriser's on the same schematic, and the rise is another figure} -body {
+    set netlist [file join $work ladder settled_cell.spice]
+    set edges [characterised $netlist 0 0]
+    set bench_fall [expr {[dict get $figures simulated_ps] * 1e-12}]
+    set delays [dict create]
+    foreach edge $edges {
+        dict set delays [dict get $edge direction] [dict get $edge delay]
+    }
+    puts [format "settled: fall %.1f ps in the bench, %.1f ps in the characteriser, rise %.1f ps" \
+        [expr {$bench_fall * 1e12}] [expr {[dict get $delays fall] * 1e12}] [expr {[dict get $delays rise] * 1e12}]]
+    list [expr {abs([dict get $delays fall] - $bench_fall) <= 0.01 * $bench_fall}] \
+        [expr {abs([dict get $delays rise] - $bench_fall) > 0.05 * $bench_fall}]
+} -result {1 1}
+
 test settled-run-2 {a netlist without the cell's subcircuit fails} -body {
     lassign [run_bench missing [file join $cases delay_no_subckt.spice] [list -table cell_fall -slew_ps 18.6 -load_ff 1 -liberty $library]] status output message
     list $status [string match "settled: *" $message]

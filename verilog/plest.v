@@ -82,7 +82,7 @@ module plest_lsup24_1 (A, Y);
 
 	specify
 		// cell_rise and cell_fall of A to Y, interpolated at 50 ps slew and 10 fF load
-		(A => Y) = (0.982, 1.157);
+		(A => Y) = (0.982, 1.341);
 	endspecify
 
 endmodule
@@ -134,7 +134,7 @@ module plest_isolo_1 (A, ISO, Y);
 		// cell_rise and cell_fall of A to Y, interpolated at 50 ps slew and 10 fF load
 		(A => Y) = (0.201, 0.165);
 		// cell_rise and cell_fall of ISO to Y, interpolated at 50 ps slew and 10 fF load
-		(ISO => Y) = (0.304, 0.247);
+		(ISO => Y) = (0.306, 0.247);
 	endspecify
 
 endmodule
@@ -152,7 +152,7 @@ module plest_lsup33_1 (A, Y);
 
 	specify
 		// cell_rise and cell_fall of A to Y, interpolated at 50 ps slew and 10 fF load
-		(A => Y) = (0.507, 0.610);
+		(A => Y) = (0.507, 0.611);
 	endspecify
 
 endmodule

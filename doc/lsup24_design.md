@@ -78,7 +78,7 @@ The 1.65 V limit holds everywhere. At typ and nominal supplies the extracted cel
 
 ## Timing, power and area
 
-The cell is 65 sites wide (31.20 um by 3.78 um, 117.94 um²). doc/results.md gives its figures beside the kit's buffers. At 50 ps input slew and 10 fF the extracted cell rises in 982 ps and falls in 1217 ps at typ, and in 1572 ps and 2074 ps at slow, against 86 ps and 127 ps for sg13g2_buf_1 (the CI run of 2026-12-21 that doc/ci_budget.md names). The fall depends on how long the cell has idled, because inner nodes that only subthreshold current moves keep creeping for tens of nanoseconds after each edge: with 10 ns of rest before the edge instead of 60 ns it took 1188 ps at typ and 2005 ps at slow. Each output edge takes 410 fJ to 430 fJ from VDD at typ, and VBIAS returns 20 fJ to 73 fJ. Standby current is 0.48 nA from VDD and 0.30 nA into or out of VBIAS at typ, and 5.7 nA and 2.9 nA at slow. These figures hold with the core supply up. With the core supply off, a plest_lsup24_1 whose input was high draws current from VBIAS into the core supply through its pass device, far above the leakage target.
+The cell is 65 sites wide (31.20 um by 3.78 um, 117.94 um²). doc/results.md gives its figures beside the kit's buffers. At 50 ps input slew and 10 fF the extracted cell rises in 982 ps and falls in 1217 ps at typ, and in 1572 ps and 2074 ps at slow, against 86 ps and 127 ps for sg13g2_buf_1 (the CI run of 2026-12-21 that doc/ci_budget.md names). The fall depends on how long the cell has idled, because inner nodes that only subthreshold current moves keep creeping for microseconds after each edge. At the same slew and load the extracted cell falls in 1.17 ns at typ when A falls 2.3 ns after it rose, in 1.22 ns after the delay bench's 60 ns, in 1.27 ns after 1 us and in 1.34 ns from an operating point with A high, and in 1.95, 2.07, 2.21 and 2.27 ns at slow (a probe of 2026-12-21 on the extracted netlist, with the step control of bench/settled.tcl and a rising edge ahead of the fall). The Liberty tables are measured from the operating point, the slowest of these, so they hold however long the cell has idled. Each output edge takes 410 fJ to 430 fJ from VDD at typ, and VBIAS returns 20 fJ to 73 fJ. Standby current is 0.48 nA from VDD and 0.30 nA into or out of VBIAS at typ, and 5.7 nA and 2.9 nA at slow. These figures hold with the core supply up. With the core supply off, a plest_lsup24_1 whose input was high draws current from VBIAS into the core supply through its pass device, far above the leakage target.
 
 The delay comes from the latch. The branch pulled down must first win against its own outer pMOS through five stacked devices, and the other branch then rises through three pMOS in series before its gate image turns the first branch's pull-up off. Each stage is slowed by the wiring capacitance of the gate images, gnR above all (about 8 fF in the extraction). The input's capacitance in the Liberty files is about 80 fF, because the pass device MN1R draws the right branch's charge from the gate that drives A.
 
