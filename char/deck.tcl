@@ -115,7 +115,7 @@ proc char::control {body} {
         "set wr_singlescale" "set wr_vecnames" {*}$body ".endc" ".end"]
 }
 
-# Build an arc deck: one input rise and one input fall at one grid point
+# Build an arc deck: the input's rise, its fall or both at one grid point
 #
 # Each edge is a transient of its own from the operating point at the
 # input's old level, the fall after an alter of the input source. An edge

@@ -50,6 +50,30 @@ The results bench took 14 s on 8 cores after the first of these runs. Against th
 
 The detailed router takes one thread per core, and both runs wrote the same DEF. The routed check took 19 s, 18 s and 20 s of each configuration's run on 8 cores (core, ladder, high) and 57 s, 115 s and 38 s on two, while the configuration's other checks ran beside it. Most of it is the kit's DRC deck on the whole block, which each configuration runs again.
 
+## Settled edges
+
+The characteriser runs each edge of an arc point as a transient of its own from the operating point at the input's old level, the fall after an alter of the input source in the same ngspice process, and a rerun with a doubled window repeats only the edges whose output had not settled. Characterising each row alone with all 8 cores (`tclsh char/characterise.tcl -row ROW`) took these CPU seconds before and after the change, on the same extracted netlists:
+
+| Row | Runs with their reruns, after | Before (CPU s) | After (CPU s) |
+| --- | ---: | ---: | ---: |
+| core | 58 | 21.3 | 18.7 |
+| ladder | 68 | 157.5 | 161.7 |
+| high | 267 | 160.4 | 171.1 |
+
+The new benches settled_lsup24 (two runs) and settled_lsup33 (three runs) took 6.4 and 3.1 CPU seconds in the 8-core run below. Three runs of `bash .ci/run` in fresh clones of main on 2026-12-21 with an empty HOME measured the change: at commit "Characterise every edge from a settled cell, and regenerate the Liberty files and Verilog delays" once with all 8 cores and once under `taskset -c 0,1`, and before it at commit "Record the block's CI times and sign-off results, list its power intent as pending, and name the power-column stripe positions once in the flow" under `taskset -c 0,1` right after.
+
+| Step | After, 8 cores | Before, 2 cores | After, 2 cores |
+| --- | ---: | ---: | ---: |
+| installs | 5 s | 4 s | 4 s |
+| layouts, LEF, extraction | 2 s | 5 s | 4 s |
+| characterisation, 5 by 5 | 50 s | 150 s | 147 s |
+| block place and route, GDS | 10 s | 20 s | 14 s |
+| own tests (`tests/all.tcl`, 664 tests before, 688 after, 2 listed misses) | 49 s | 129 s | 145 s |
+| signoff run, three configurations | 251 s | 721 s | 826 s |
+| whole `.ci/run` | 375 s | 1039 s | 1148 s |
+
+The characterisation step costs the same within this machine's spread. The signoff step's 105 s difference on two cores is mostly that spread, because the two new benches cost under 10 CPU seconds: every check of the run after the change took 10% to 20% longer, the unchanged ones too. Earlier that day, at the commit before, whose benches and characteriser were the same, the whole run took 1482 s on two cores (see The routed block).
+
 ## Where the signoff time goes
 
 Almost all of the signoff step is spent in the project's own benches. The table gives the CPU seconds of each `[[bench]]`, summed over every corner, `at` point and mismatch sample of the configuration, from the 8-core runs. Each figure is the sum of the spans from the first to the last file of each run folder; every run is one single-threaded ngspice process at a time, so a span is the CPU time of that run.
@@ -63,12 +87,14 @@ Almost all of the signoff step is spent in the project's own benches. The table 
 | plest_ladder | delay_lsup24, with 30 mismatch samples | 44 | 1535 | 521 |
 | plest_ladder | ramps_lsup24 | 8 | 320 | 388 |
 | plest_ladder | stress_lsup24 on the bias fault | 8 | 795 | 73 |
+| plest_ladder | settled_lsup24, added after this table's runs (see Settled edges) | 2 | none | 6 |
 | plest_high | stress_isolo | 18 | 889 | 218 |
 | plest_high | stress_lsup33 | 20 | 680 | 139 |
 | plest_high | delay_lsup33, with 30 mismatch samples | 47 | 216 | 121 |
 | plest_high | clamp_isolo (DC sweeps, not changed) | 12 | 66 | 83 |
 | plest_high | delay_isolo and delay_isolo_iso | 4 | 13 | 7 |
 | plest_high | the two faults' rows | 8 | 13 | 9 |
+| plest_high | settled_lsup33, added after this table's runs (see Settled edges) | 3 | none | 3 |
 
 The stress bench runs five transients at each `at` point, ten for plest_isolo_1 with its two inputs. Their CPU seconds, summed over the configuration's points:
 
@@ -124,7 +150,7 @@ No transient stops on a settle rule. A case runs to its last input or supply eve
 | plest_isolo_1 | 50 ns |
 | plest_lsup24_1 | 60 ns |
 
-Every node that the stress bench probes must move less than 1 mV in the last nanosecond before the second input edge and before the stop time (for a power-up case, before the input rises and before the stop time), or the run fails. The delay bench judges its output the same way. The windows are the shortest that pass this at every corner and case. Before the change every cell of the stress bench had 3 ns, and there the complementary input of plest_lsup33_1, which rises through its pass device, still moved by up to 366 mV in the last nanosecond, and the series node of plest_isolo_1 by 16 mV. Inner nodes of plest_lsup24_1 and plest_isolo_1 that only subthreshold current moves keep creeping for tens of nanoseconds, at about 2 mV per ns 20 ns after an edge and 0.8 mV per ns after 50 ns, so their windows are longer. A 2 us tail on the ladder's 50 ps case at typ raised no device's figure, so the creep does not hide a later maximum there.
+Every node that the stress bench probes must move less than 1 mV in the last nanosecond before the second input edge and before the stop time (for a power-up case, before the input rises and before the stop time), or the run fails. The delay bench judges its output the same way. The windows are the shortest that pass this at every corner and case. Before the change every cell of the stress bench had 3 ns, and there the complementary input of plest_lsup33_1, which rises through its pass device, still moved by up to 366 mV in the last nanosecond, and the series node of plest_isolo_1 by 16 mV. Inner nodes of plest_lsup24_1 and plest_isolo_1 that only subthreshold current moves creep at about 2 mV per ns 20 ns after an edge and 0.8 mV per ns after 50 ns, so their windows are longer. Those of plest_lsup24_1 keep creeping more slowly for microseconds, so the benches' second edge still meets a cell that has not come to rest (doc/lsup24_design.md gives the fall delay against the rest before it). A 2 us tail on the ladder's 50 ps case at typ raised no device's figure, so the creep does not hide a later maximum there.
 
 ## Figures before and after
 
@@ -134,7 +160,7 @@ Every spec row was compared between the 8-core runs before and after, at every `
 | --- | ---: | ---: | --- | --- |
 | `lsup24_ramps_lv_limit_*`, `lsup24_ramps_vbias_window_*` (pending) | 2.1581 V, 1.9790 V | 2.1815 V, 1.9822 V | +41.8 mV at typ, -40 C, 2.64 V | the fixed 0.5 ns step read the power-up cases 8 mV to 33 mV low against their quarter-step run |
 | `lsup24_delay_*`, `lsup24_duty_cycle_*`, `lsup24_mismatch_delay` | 1680.3 ps, 4130.0 ps, 513.14 ps, 2016.97 ps, 1255.2 ps | 1702.7 ps, 4182.5 ps, 535.34 ps, 2069.34 ps, 1286.8 ps | +99 ps (3.6%) at slow, 125 C, 1.944 V | the ladder's fall depends on how long its inner nodes crept before the edge; with the old 10 ns window and the new step the fall was 4129.3 ps, within 0.7 ps of the old figure |
-| `lsup24_stress_lv_*`, `lsup24_stress_junction_*` | row figures unchanged within 0.1 mV | | -11.7 mV at typ, -40 C, 2.40 V | the second edge now starts from a settled cell, 60 ns after the first instead of 3 ns |
+| `lsup24_stress_lv_*`, `lsup24_stress_junction_*` | row figures unchanged within 0.1 mV | | -11.7 mV at typ, -40 C, 2.40 V | the second edge now comes 60 ns after the first instead of 3 ns |
 | `lsup33_delay_slow`, `lsup33_duty_cycle_slow`, `lsup33_duty_cycle_slow_high` | 1249.64 ps, 322.33 ps, 169.15 ps | 1250.80 ps, 323.52 ps, 169.13 ps | +1.2 ps at slow, 125 C, 2.70 V; -0.67 ps at slow_high, 125 C | the output still moved 29 mV in the last nanosecond of the old 3 ns window at slow, 125 C and 2.70 V |
 
 The delay bench's energies move for the same reason: plest_lsup33_1's fall energy from VDD at typ rises from 461.8 fJ to 473.2 fJ (doc/results.md), and a plain deck with the same 20 ns windows gives 473.1 fJ (tests/delay.test, delay-upshifter-energy). The pending rows hold the new figures.
@@ -155,4 +181,4 @@ A cell lands only while the projected two-core total of `.ci/run`, with every ce
 | tests of the new parts | about 15 s each on two cores | | | 120 s |
 | signoff's own checks of the new cells | 15 s each; in the run after the change the checks other than the benches added at most 14 s to a configuration | | | 105 s |
 
-The block is built now, so its cost is part of the measured run. The run with the block took 1482 s on two cores, so the projected total is 1482 s + 2200 s + 120 s + 105 s = 3907 s, or 65 minutes. It does not stay under 60 minutes, and the pending row `plan:budget:projection_two_cores` holds it. plest_lsup24en_1 alone would add 24 minutes, as much as its sibling's stress, power-up, delay and mismatch rows cost with a second input and a clamp bench. The next savings must come from these benches before any cell of the plan lands. About 1.3 s of each ladder case and most of each small cell's case is ngspice loading the models, so running the cases of one `at` point in one ngspice process would save roughly a quarter of the stress bench, and the 30 mismatch samples of plest_lsup24_1's delay row take two thirds of that bench.
+The block is built now, so its cost is part of the measured run. The two-core run after the settled-edge change took 1148 s, so the projected total is 1148 s + 2200 s + 120 s + 105 s = 3573 s, or 59.6 minutes. That is 27 s under 60 minutes, well inside the spread of this machine: two-core runs before the change took 1482 s and 1039 s on the same day, with only the flow's stripe positions and documents changed between them. So the projection does not reliably stay under 60 minutes and the pending row `plan:budget:projection_two_cores` holds it. plest_lsup24en_1 alone would add 24 minutes, as much as its sibling's stress, power-up, delay and mismatch rows cost with a second input and a clamp bench. The next savings must come from these benches before any cell of the plan lands. About 1.3 s of each ladder case and most of each small cell's case is ngspice loading the models, so running the cases of one `at` point in one ngspice process would save roughly a quarter of the stress bench, and the 30 mismatch samples of plest_lsup24_1's delay row take two thirds of that bench.
